@@ -46,6 +46,10 @@ plots: setup
 # Own layout checks
 checks: setup layout
 	$(PYTHON) checks/guard_ring.py build/gds/input_pair.gds --cell input_pair --net VSS
+	$(PYTHON) checks/matching.py dummies build/gds/input_pair.gds --cell input_pair --pair G1 G2
+	$(PYTHON) checks/matching.py centroid build/gds/input_pair.gds --cell input_pair --pair G1 G2
+	$(PYTHON) checks/matching.py interdigitation build/gds/feedback_array.gds --cell feedback_array \
+		--series R2A OUT1 FB1 --series R2B OUT2 FB2 --parallel Rg FB1 FB2
 
 # Main job: build the cells, run the own checks and sign off
 run: checks

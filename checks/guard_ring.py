@@ -2,35 +2,13 @@
 # Substrate guard ring check
 
 import argparse
-import os
 import sys
 import traceback
 
 import klayout.db as db
 
-# Layer numbers from sky130A.lyp in $PDK_ROOT/sky130A/libs.tech/klayout/tech
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-PSDM = (94, 20)
-POLY = (66, 20)
-
-# Conductors from the tap upwards, each with the layers that carry its net labels
-STACK = [
-    ("ptap", None, [(65, 5), (65, 44)]),
-    ("licon", (66, 44), []),
-    ("li1", (67, 20), [(67, 5), (67, 16), (67, 20)]),
-    ("mcon", (67, 44), []),
-    ("met1", (68, 20), [(68, 5), (68, 16), (68, 20)]),
-    ("via", (68, 44), []),
-    ("met2", (69, 20), [(69, 5), (69, 16), (69, 20)]),
-    ("via2", (69, 44), []),
-    ("met3", (70, 20), [(70, 5), (70, 16), (70, 20)]),
-    ("via3", (70, 44), []),
-    ("met4", (71, 20), [(71, 5), (71, 16), (71, 20)]),
-    ("via4", (71, 44), []),
-    ("met5", (72, 20), [(72, 5), (72, 16), (72, 20)]),
-]
+from layout_nets import (DIFF, NWELL, POLY, PSDM, TAP, CheckFailure, Connectivity, describe,
+                         load_cell, log, plural, um, where)
 
 # Closing distances tried to locate a gap, in um
 GAP_PROBE_UM = [0.05, 0.1, 0.2, 0.35, 0.5, 1.0, 2.0, 3.5, 5.0]
@@ -39,123 +17,9 @@ GAP_PROBE_UM = [0.05, 0.1, 0.2, 0.35, 0.5, 1.0, 2.0, 3.5, 5.0]
 REPORT_LIMIT = 4
 
 
-class CheckFailure(Exception):
-    pass
-
-
-def log(message):
-    print(message, flush=True)
-
-
-def um(layout, value):
-    return value * layout.dbu
-
-
-def where(layout, box):
-    center = box.center()
-    return "(%.3f, %.3f) um" % (um(layout, center.x), um(layout, center.y))
-
-
-def plural(count, noun):
-    return "%d %s%s" % (count, noun, "" if count == 1 else "s")
-
-
 def hole_region(polygon):
     hull = db.Polygon(list(polygon.each_point_hull()))
     return db.Region(hull) - db.Region(polygon)
-
-
-# Input
-def load_cell(path, cell_name):
-    if not os.path.isfile(path):
-        raise CheckFailure("GDS file %s does not exist" % path)
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise CheckFailure("cannot read %s: %s" % (path, str(error).splitlines()[0]))
-
-    cell = layout.cell(cell_name)
-    if cell is None:
-        tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
-        raise CheckFailure("%s has no cell %s (top cells: %s)" % (path, cell_name, tops))
-
-    log("read %s: %d cells, dbu %g um" % (path, layout.cells(), layout.dbu))
-
-    # Flatten the cell so that devices and labels in subcells count alike
-    cell.flatten(True)
-    return layout, cell
-
-
-# Connectivity
-class Connectivity:
-
-    def __init__(self, layout, cell):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-
-        def polygons(spec):
-            return self.l2n.make_polygon_layer(layout.layer(*spec), "%d/%d" % spec)
-
-        self.nwell = polygons(NWELL)
-        self.diff = polygons(DIFF)
-        self.tap = polygons(TAP)
-        self.psdm = polygons(PSDM)
-        self.poly = polygons(POLY)
-        self.ptap = (self.tap & self.psdm) - self.nwell
-        self.l2n.register(self.ptap, "ptap")
-
-        self.conductors = {"ptap": self.ptap}
-        self.labels = []
-        previous = None
-        for name, spec, label_specs in STACK:
-            region = self.conductors[name] if spec is None else polygons(spec)
-            self.conductors[name] = region
-            self.l2n.connect(region)
-            if previous is not None:
-                self.l2n.connect(previous, region)
-            for label_spec in label_specs:
-                texts = self.l2n.make_text_layer(layout.layer(*label_spec), "%d/%d.text" % label_spec)
-                self.l2n.connect(region, texts)
-                self.labels.append(texts)
-            previous = region
-
-        # Attach the poly through licon so that a gate can be named by its net
-        self.l2n.connect(self.poly)
-        self.l2n.connect(self.poly, self.conductors["licon"])
-        poly_texts = self.l2n.make_text_layer(layout.layer(66, 5), "66/5.text")
-        self.l2n.connect(self.poly, poly_texts)
-        self.labels.append(poly_texts)
-
-        self.l2n.extract_netlist()
-        circuit = self.l2n.netlist().circuit_by_name(cell.name)
-        self.nets = list(circuit.each_net()) if circuit else []
-
-    def label_names(self, net):
-        names = set()
-        for texts in self.labels:
-            shapes = db.Shapes()
-            self.l2n.shapes_of_net(net, texts, True, shapes)
-            names.update(shape.text_string for shape in shapes.each() if shape.is_text())
-        return names
-
-    def nets_touching(self, layer, region):
-        found = []
-        for net in self.nets:
-            shapes = self.l2n.shapes_of_net(net, layer, True)
-            if not shapes.is_empty() and not shapes.interacting(region).is_empty():
-                found.append(net)
-        return found
-
-    def names_touching(self, layer, region):
-        names = set()
-        for net in self.nets_touching(layer, region):
-            names.update(self.label_names(net))
-        return names
-
-
-def describe(names):
-    return ", ".join(sorted(names)) if names else "unlabelled"
 
 
 # Gap search

@@ -202,6 +202,44 @@ covers each, in the same way as the findings above.
 The input pair's guard ring is held by ``checks/guard_ring.py`` and its planted fault
 ``guard_ring_removed``.
 
+Fault draw on the drawn cells
+-----------------------------
+
+A random fault draw (seed 20261220) was run on copies of the project with the three cells drawn.
+Two of its five mutants passed LVS, DRC, extraction and every row, because the kit's mismatch
+model has no gradient and LVS drops shorted dummies. Each survivor is now caught by an own layout
+check in ``checks/matching.py``, run by ``make checks``, and planted again as a fault of its own.
+
+.. list-table:: Mutants of the fault draw
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Mutant
+     - Outcome of the draw
+     - Check that fails on it now
+   * - The input pair drawn without its dummy fingers
+     - survived
+     - ``matching.py dummies`` (no dummy finger at a row end), planted as the fault
+       ``pair_without_dummies``
+   * - The input pair drawn in AABB order in every row, each device on one side
+     - survived
+     - ``matching.py centroid`` (gate-area centroids of G1 and G2 apart by more than 0.05 um),
+       planted as the fault ``pair_aabb``
+   * - One R2A unit of the feedback array shorted in the layout only
+     - caught
+     - LVS and the rows ``array_ratio``, ``array_ratio_mc`` and ``array_wiring``
+   * - One CH1 pfet gated by the wrong complement
+     - caught
+     - ``ch1_ron`` at fs_cold and both ``ch1_charge`` rows
+   * - A gap in the input pair's guard ring
+     - caught
+     - ``checks/guard_ring.py``, DRC and LVS
+
+The draw had no mutant of the feedback array's order. ``matching.py interdigitation`` holds it
+(R2A, R2B and Rg on one centroid along the row, no two neighbours of one group away from the
+mirror line, a dummy unit at each end), and the planted fault ``array_units_swapped`` exchanges
+an Rg unit and an R2A unit.
+
 Second review of the plan
 -------------------------
 

@@ -62,6 +62,31 @@ reason; the project is not signed off while that list holds a row. `.ci/run` run
 every cell, runs `signoff run signoff/chopper_ia.toml` whole and prints the pending list and the time
 of each step.
 
+## Own layout checks
+
+An extraction cannot show a guard ring, a common centroid, dummy fingers or the order of resistor
+units, and the kit's mismatch model has no gradient, so no simulated row can show them either.
+`make checks` therefore runs these KLayout checks on the GDS before signoff. Each prints what it
+found and ends in a line `CHECK: PASS: ...` or `CHECK: FAIL: ...` that names the cell, row and
+device or group.
+
+| Check | Cell | Fails when |
+|---|---|---|
+| `checks/guard_ring.py` | `input_pair` | a gate lies outside every closed p+ tap ring on VSS |
+| `checks/matching.py dummies` | `input_pair` | a row of G1 and G2 fingers does not end at both sides in a dummy finger whose gate is on a labelled net other than G1 and G2 |
+| `checks/matching.py centroid` | `input_pair` | the gate-area centroids of G1 and G2 lie more than 0.05 um apart in x or y, or the gate areas of the two devices in one row differ by more than 0.1 % |
+| `checks/matching.py interdigitation` | `feedback_array` | a row does not end in a dummy unit at each side, two neighbouring units of one group stand away from the mirror line, or the centroids of R2A, R2B and Rg along the row lie more than 0.05 um apart |
+
+The checks find the devices from the layout's own connectivity. A gate is named by the labels of
+its poly net, traced through licon and the metal stack. A resistor unit is poly under the resistor
+marker (66/13), and the groups are traced from the port labels: R2A is the chain of units from OUT1
+to FB1, R2B the chain from OUT2 to FB2, and Rg the units between FB1 and FB2. A unit with both
+heads on one labelled net is a dummy. The 0.05 um tolerance lies just under the shift that one
+exchanged pair of neighbouring fingers of the input pair makes (2 x 1.29 um / 48 = 0.054 um).
+
+Each check has a planted fault in `signoff/chopper_ia.toml` that `signoff run` applies to a copy:
+`guard_ring_removed`, `pair_without_dummies`, `pair_aabb` and `array_units_swapped`.
+
 ## Input pair
 
 | Port | Description |
@@ -93,8 +118,7 @@ extracted layout, and the schematic figures of `tests/test_input_pair.py` in the
 | Offset sigma | 0.475 mV over 40 samples | 0.506 mV over 200 samples, hand value 0.498 mV |
 | Area | 1195.5 um2 (42.4 um x 27.8 um) | |
 
-`checks/guard_ring.py` checks on the GDS that a closed substrate-tap ring on VSS encloses every
-device of the pair, because an extraction cannot show the ring.
+The guard ring, the common centroid and the dummy fingers are held by the own layout checks.
 
 ## Input chopper
 
