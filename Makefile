@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := input_pair input_chopper feedback_array
 
-.PHONY: all setup layout checks run test tables tables-ci plots clean
+.PHONY: all setup layout checks run test tables tables-ci pelgrom pelgrom-check plots clean
 
 all: layout
 
@@ -38,6 +38,14 @@ tables: setup
 tables-ci: setup
 	$(PADIM) tables --out $(TABLES) --corners tt27 ss-40 ff125 sf-40 fs-40 --widths 5
 	$(PADIM) tables --out $(TABLES) --corners tt27 --widths 1
+
+# Pelgrom coefficients: the committed file, and a rebuild that must equal it
+pelgrom: setup
+	$(PADIM) pelgrom --out sizing/pelgrom.toml --plot build/plots/pelgrom.png
+
+pelgrom-check: setup
+	$(PADIM) pelgrom --out build/pelgrom/pelgrom.toml --plot build/plots/pelgrom.png
+	diff -u sizing/pelgrom.toml build/pelgrom/pelgrom.toml && echo "pelgrom: the rebuild equals sizing/pelgrom.toml"
 
 plots: setup
 	$(PADIM) plot --tables $(TABLES) --device nfet_01v8_lvt --width 5 --corners tt27 ss-40 ff125 --out build/plots

@@ -12,6 +12,7 @@ vref ref 0 dc 0.1
 xref ref 0 0 sky130_fd_pr__res_high_po_0p69 L=105 mult=1 m=1
 
 .control
+set num_threads=1
 op
 let r2a = 0.1 / -i(vout1)
 let r2b = 0.1 / i(vout2)

@@ -16,6 +16,7 @@ vph2b ph2b 0 pwl(0 {vdd} 1.02u {vdd} 1.021u 0 2u 0 2.001u {vdd})
 xdut in1 in2 out1 out2 ph1 ph1b ph2 ph2b vdd 0 input_chopper
 
 .control
+set num_threads=1
 tran 0.1n 2.1u 0 0.5n
 
 * PH1 edge, outputs held by IN1 and IN2 before it

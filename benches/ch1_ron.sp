@@ -14,6 +14,7 @@ vph2b ph2b 0 dc {vdd}
 xdut in1 in2 out1 out2 ph1 ph1b ph2 ph2b vdd 0 input_chopper
 
 .control
+set num_threads=1
 * PH1 gates
 op
 let ron_kohm = 1m / i(vout1) / -1000

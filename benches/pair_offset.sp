@@ -12,6 +12,7 @@ itail tail 0 dc 6u
 xdut d1 d2 g1 g2 tail 0 input_pair
 
 .control
+set num_threads=1
 dc vin -10m 10m 0.05m
 meas dc vos when i(vd1)=i(vd2)
 let offset_mv = vos * 1e3

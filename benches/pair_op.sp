@@ -11,6 +11,7 @@ itail tail 0 dc 6u
 xdut d1 d2 g1 g2 tail 0 input_pair
 
 .control
+set num_threads=1
 op
 let id_ua = i(vd1) * 1e6
 let tail_v = v(tail)

@@ -266,3 +266,50 @@ A later review of the plan found the case below.
        mismatch samples. It has no statistic, so every sample must pass. It reads the runs that
        ``ia_tran`` already makes for the other sampled rows and adds none.
      - ``chopper_ia:spec:ripple_mc`` (``unbuilt:bench:ia_tran``, ``unbuilt:cell:chopper_ia``)
+
+Review of the tool's sizing plan
+--------------------------------
+
+The plan for the Pelgrom fit, the sizing models and the class-AB op-amp had a review of its own.
+Its findings are entered here as the parts that they guard are built.
+
+.. list-table:: Findings of the review of the sizing plan
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R4
+     - The plan asked CI to regenerate 400 verify runs and 6000 Pelgrom samples at about 5 s a
+       run, and a sizing rebuild that needs tables at seven corners while CI built three.
+     - serious
+     - Sampled figures come from one deck with the samples as separate instances, one deck a
+       size for the Pelgrom fit (2000 instances in one deck took 130 s, 400 took 14 s). CI
+       regenerates ``sizing/pelgrom.toml`` and compares it, and ``.ci/run`` prints the time of
+       each step.
+     - ``make pelgrom-check`` in ``.ci/run``: 36 runs in 308.6 s on two cores
+       (``doc/pelgrom.md``). The sizing's tables and verify runs are still to come
+       (``padim:sizing``, ``padim:verify``).
+   * - R6
+     - The linear extraction dID/ID = dbeta/beta - (gm/ID) dVT fails at 0.5 um2, where the pfet
+       pair sigma is near 22 mV. It reports a one-signed beta term that the kit does not have and
+       shifts A_VT.
+     - moderate
+     - Each sample is solved exactly on the nominal ID(VGS) curve at two gate voltages, at gm/ID
+       12 and 6.
+     - ``tests/test_mismatch.py``: a synthetic sample of 20 mV is recovered to 1e-9 V, where the
+       linear form misses its dbeta/beta by 1.6 %
+   * - R8
+     - The plan took A_beta of both lvt devices as zero because the cards carry no beta term. The
+       pfet's VGS mismatch at a forced current still falls with current density, so a model with
+       the card's VT value alone over-predicts a strongly inverted pfet's mismatch.
+     - serious
+     - The fit reports A_VT, A_beta and their correlation, and ``padim.mismatch`` uses all three
+       at each device's own gm/ID.
+     - ``tests/test_mismatch.py``: 300 diode-connected pairs at 0.02 and 5 uA/um of each device
+       against the fitted model within 10 % (the pfet at 5 uA/um measures 4.60 mV against 5.07 mV
+       from the fit and 6.89 mV from the card alone), and the input pair's 200-sample offset
+       against the fit within 10 %

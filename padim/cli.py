@@ -36,6 +36,41 @@ def tables(arguments):
     return 0
 
 
+def pelgrom(arguments):
+    from padim import mismatch
+
+    devices = [kit.device(name).name for name in (arguments.devices or list(kit.DEVICES))]
+    temps = arguments.temps or list(mismatch.TEMPERATURES)
+    kit.kit_path(arguments.kit)
+
+    # Name the command by what decides the file's content, so that a rebuild elsewhere compares
+    command = "padim pelgrom"
+    if arguments.devices:
+        command += " --devices " + " ".join(devices)
+    if arguments.temps:
+        command += " --temps " + " ".join(str(temp) for temp in temps)
+    if arguments.pairs != mismatch.PAIRS:
+        command += f" --pairs {arguments.pairs}"
+
+    runs = len(devices) * len(temps) * (len(mismatch.SIZES) + 1)
+    print(f"padim pelgrom: {len(devices)} devices at {', '.join(f'{t} C' for t in temps)}, "
+          f"{len(mismatch.SIZES)} sizes of {arguments.pairs} pairs, {runs} ngspice runs on "
+          f"{arguments.workers} workers", flush=True)
+    start = time.monotonic()
+    fits = mismatch.measure_all(devices, temps, arguments.work, arguments.pairs, arguments.workers,
+                                arguments.kit, progress=lambda line: print(line, flush=True))
+    for fitted in fits:
+        for line in mismatch.describe(fitted):
+            print(line, flush=True)
+    path = mismatch.write_coefficients(arguments.out, fits, arguments.pairs, command)
+    print(f"wrote {path}", flush=True)
+    if arguments.plot:
+        from padim import plot as plotting
+        print(f"wrote {plotting.pelgrom_chart(fits, arguments.plot)}", flush=True)
+    print(f"padim pelgrom: {runs} runs in {time.monotonic() - start:.1f} s", flush=True)
+    return 0
+
+
 def plot(arguments):
     from padim import plot as plotting
 
@@ -64,6 +99,18 @@ def main(argv=None):
     build.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     build.add_argument("--kit", default="sky130A")
     build.set_defaults(run=tables)
+
+    fit = commands.add_parser("pelgrom", help="fit Pelgrom coefficients from pair Monte Carlo")
+    fit.add_argument("--devices", nargs="+", metavar="DEVICE")
+    fit.add_argument("--temps", nargs="+", type=int, metavar="C", help="default: 27 -40 125")
+    fit.add_argument("--pairs", type=int, default=200, help="pairs a size (default 200)")
+    fit.add_argument("--out", type=Path, default=Path("sizing/pelgrom.toml"))
+    fit.add_argument("--work", type=Path, default=Path("build/runs/pelgrom"),
+                     help="one run folder a deck below this")
+    fit.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    fit.add_argument("--plot", type=Path, help="draw sigma(dVT) against 1/sqrt(W L) into this PNG")
+    fit.add_argument("--kit", default="sky130A")
+    fit.set_defaults(run=pelgrom)
 
     charts = commands.add_parser("plot", help="draw gm/ID charts from the tables")
     charts.add_argument("--tables", type=Path, default=Path("build/tables"))

@@ -45,3 +45,27 @@ def gm_id_charts(folder, device, width, corners, out_dir, vds=0.6, vsb=0.0, leng
     figure.savefig(path, dpi=110)
     plt.close(figure)
     return [path]
+
+
+def pelgrom_chart(fits, path):
+    """sigma(dVT) of every size against 1/sqrt(W L), with each fit and its 95 % interval"""
+    figure, axis = plt.subplots(figsize=(7, 5))
+    for index, fitted in enumerate(fits):
+        color = f"C{index}"
+        x = np.array([1 / np.sqrt(result.size.area) for result in fitted.results])
+        sigma = np.array([result.sigma_vt * 1e3 for result in fitted.results])
+        axis.plot(x, sigma, "o", color=color, label=f"{fitted.device}, {fitted.temp} C")
+        line = np.linspace(0, x.max() * 1.05, 50)
+        axis.plot(line, fitted.a_vt.value * line, "-", color=color, linewidth=1)
+        axis.fill_between(line, fitted.a_vt.low * line, fitted.a_vt.high * line, color=color, alpha=0.15)
+    axis.set_xlabel("1 / sqrt(W L) (1/um)")
+    axis.set_ylabel("sigma(dVT) of a pair (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle("Pelgrom fit through the origin, 95 % interval shaded")
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path

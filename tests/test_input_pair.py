@@ -9,12 +9,15 @@ from pathlib import Path
 import pytest
 
 from ngspice import KIT_LIB, ROOT, SpiceError, bench_deck, kit_parameter, run_deck
+from padim.mismatch import coefficients, vgs_sigma
+from padim.table import open_table
 
 SCHEMATIC = ROOT / "netlist" / "input_pair.spice"
 PLANTED = ROOT / "tests" / "cases" / "input_pair_planted.spice"
 OP_BENCH = ROOT / "benches" / "pair_op.sp"
 OFFSET_BENCH = ROOT / "benches" / "pair_offset.sp"
 SIZES = tomllib.loads((ROOT / "sizing" / "provisional.toml").read_text())["input_pair"]
+COEFFICIENTS = ROOT / "sizing" / "pelgrom.toml"
 
 
 def device_lines(path):
@@ -108,15 +111,54 @@ def test_missing_cell_fails():
 
 # Offset sigma against the kit's VT mismatch coefficient
 
-def test_offset_sigma_against_hand_value():
+@pytest.fixture(scope="module")
+def offset_samples():
+    """The offsets of 200 mismatch samples of the pair, run once for the tests below"""
+    return run_deck(bench_deck(OFFSET_BENCH, [SCHEMATIC], seeds=200), "pair_offset_mc")["offset_mv"]
+
+
+def test_offset_sigma_against_hand_value(offset_samples):
     samples = 200
     coefficient = kit_parameter("sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt")
     area = SIZES["finger_w"] * SIZES["l"] * SIZES["fingers"]
     hand = math.sqrt(2) * coefficient / math.sqrt(area) * 1e3
-    offsets = run_deck(bench_deck(OFFSET_BENCH, [SCHEMATIC], seeds=samples),
-                       "pair_offset_mc")["offset_mv"]
+    offsets = offset_samples
     sigma = statistics.pstdev(offsets)
     print(f"  {len(offsets)} samples: sigma {sigma:.4f} mV, hand value {hand:.4f} mV "
           f"from {coefficient * 1e3:.3f} mV um over {area:.0f} um2")
     assert len(offsets) == samples
     assert sigma == pytest.approx(hand, rel=0.15)
+
+
+# Offset sigma against the fitted Pelgrom model
+
+GATE = 0.6      # V, both gates in pair_offset.sp
+DRAIN = 0.9     # V, both drains 0.3 V below the 1.2 V supply
+
+
+def test_offset_sigma_against_fitted_model(offset_samples, table_folder):
+    a_vt, a_beta, rho = coefficients(COEFFICIENTS, SIZES["device"], 27)
+    table = open_table(table_folder, SIZES["device"], "tt27", SIZES["finger_w"])
+    density = SIZES["current"] / (SIZES["fingers"] * SIZES["finger_w"])
+
+    # Settle the tail voltage, which sets the pair's VDS and VSB
+    tail = 0.0
+    for step in range(1, 21):
+        vgs = table.lookup_vgs(L=SIZES["l"], VDS=DRAIN - tail, VSB=tail, ID_W=density)
+        change, tail = abs(GATE - vgs - tail), GATE - vgs
+        if change < 1e-6:
+            break
+    else:
+        pytest.fail(f"the tail voltage did not settle in {step} steps")
+    gm_id = table.lookup("GM_ID", L=SIZES["l"], VGS=vgs, VDS=DRAIN - tail, VSB=tail)
+
+    area = SIZES["finger_w"] * SIZES["l"] * SIZES["fingers"]
+    predicted = vgs_sigma(a_vt, a_beta, rho, gm_id, area) * 1e3
+    sigma = statistics.pstdev(offset_samples)
+    print(f"  {density * 1e6:.4f} uA/um: VGS {vgs:.4f} V, VDS {DRAIN - tail:.4f} V, VSB {tail:.4f} V "
+          f"after {step} steps, gm/ID {gm_id:.2f}")
+    print(f"  fit A_VT {a_vt:.3f} mV um, A_beta {a_beta:.3f} % um, rho {rho:+.3f} over {area:.0f} um2")
+    print(f"  {len(offset_samples)} samples: sigma {sigma:.4f} mV, fit {predicted:.4f} mV "
+          f"({(sigma / predicted - 1) * 100:+.1f} %)")
+    assert len(offset_samples) == 200
+    assert sigma == pytest.approx(predicted, rel=0.10)
