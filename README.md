@@ -38,7 +38,12 @@ In Python you look a quantity up by VGS, or by gm/ID on the branch above the gm/
 `make tables` builds the whole set and `make tables-ci` the corners and widths that the tests read.
 The grid, the accuracy against ngspice, the limits of the tables and the time and memory they take
 are in `doc/tables.md`.
-The Pelgrom fit, the sizing and the prediction test are not built yet (see `signoff/pending`).
+padim also measures the mismatch coefficients of both devices from pair Monte Carlo:
+
+    padim pelgrom                        # writes sizing/pelgrom.toml; `make pelgrom` also draws the chart
+
+The method, the coefficients and their check against forced-current pairs are in `doc/pelgrom.md`.
+The sizing and the prediction test are not built yet (see `signoff/pending`).
 
 ## Tools you need
 
