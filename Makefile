@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := input_pair input_chopper feedback_array
 
-.PHONY: all setup layout checks run test tables tables-ci pelgrom pelgrom-check plots clean
+.PHONY: all setup layout checks run test tables tables-ci pelgrom pelgrom-check sizing sizing-check plots clean
 
 all: layout
 
@@ -36,8 +36,7 @@ tables: setup
 	$(PADIM) tables --out $(TABLES)
 
 tables-ci: setup
-	$(PADIM) tables --out $(TABLES) --corners tt27 ss-40 ff125 sf-40 fs-40 --widths 5
-	$(PADIM) tables --out $(TABLES) --corners tt27 --widths 1
+	$(PADIM) tables --out $(TABLES) --corners tt27 ss-40 ss125 ff-40 ff125 sf-40 fs-40 --widths 1 5
 
 # Pelgrom coefficients: the committed file, and a rebuild that must equal it
 pelgrom: setup
@@ -46,6 +45,14 @@ pelgrom: setup
 pelgrom-check: setup
 	$(PADIM) pelgrom --out build/pelgrom/pelgrom.toml --plot build/plots/pelgrom.png
 	diff -u sizing/pelgrom.toml build/pelgrom/pelgrom.toml && echo "pelgrom: the rebuild equals sizing/pelgrom.toml"
+
+# Core sizing: the committed file, and a rebuild that must equal it
+sizing: setup
+	$(PADIM) size specs/core.toml --tables $(TABLES) --out sizing/core.toml
+
+sizing-check: setup
+	$(PADIM) size specs/core.toml --tables $(TABLES) --out build/sizing/core.toml
+	diff -u sizing/core.toml build/sizing/core.toml && echo "sizing: the rebuild equals sizing/core.toml"
 
 plots: setup
 	$(PADIM) plot --tables $(TABLES) --device nfet_01v8_lvt --width 5 --corners tt27 ss-40 ff125 --out build/plots

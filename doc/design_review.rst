@@ -282,6 +282,15 @@ Its findings are entered here as the parts that they guard are built.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - R3
+     - A sizing that minimises current lands on its constraints, and a 25 % prediction band then
+       accepts a phase margin of 39 to 42 degrees for a 52 degree prediction.
+     - serious
+     - The core's spec carries the guard band: 60 degrees of phase margin for the 52 degree row
+       and 90 dB of gain for the 64 dB row. ``padim verify`` will hold each simulated figure
+       against its own row as well.
+     - ``specs/core.toml`` and the first cut in ``sizing/core.toml`` (``doc/core_sizing.md``).
+       The search and the verify table are still to come (``padim:sizing``, ``padim:verify``).
    * - R4
      - The plan asked CI to regenerate 400 verify runs and 6000 Pelgrom samples at about 5 s a
        run, and a sizing rebuild that needs tables at seven corners while CI built three.
@@ -291,8 +300,10 @@ Its findings are entered here as the parts that they guard are built.
        regenerates ``sizing/pelgrom.toml`` and compares it, and ``.ci/run`` prints the time of
        each step.
      - ``make pelgrom-check`` in ``.ci/run``: 36 runs in 308.6 s on two cores
-       (``doc/pelgrom.md``). The sizing's tables and verify runs are still to come
-       (``padim:sizing``, ``padim:verify``).
+       (``doc/pelgrom.md``). ``make tables-ci`` builds the tables of all seven corners at the
+       finger widths the core uses (1 and 5 um), and ``make sizing-check`` regenerates
+       ``sizing/core.toml`` from them and compares it. The verify runs are still to come
+       (``padim:verify``).
    * - R6
      - The linear extraction dID/ID = dbeta/beta - (gm/ID) dVT fails at 0.5 um2, where the pfet
        pair sigma is near 22 mV. It reports a one-signed beta term that the kit does not have and
@@ -302,6 +313,16 @@ Its findings are entered here as the parts that they guard are built.
        12 and 6.
      - ``tests/test_mismatch.py``: a synthetic sample of 20 mV is recovered to 1e-9 V, where the
        linear form misses its dbeta/beta by 1.6 %
+   * - R7
+     - The RRL range and the GBW assumed gm1 = 55 uS. The pair measures 64.5 to 100 uS across
+       corners, so 250 nA corrects only 2.5 mV at the cold corners, and GBW with 5 pF reaches
+       3.2 MHz.
+     - moderate
+     - The core model evaluates gm1 at every corner from the node solution, and Cc is chosen so
+       that the phase margin holds at the largest gm1 and the GBW at the smallest.
+     - ``sizing/core.toml``: gm1 from 63.5 uS (ss_hot) to 95.2 uS (sf_cold), Cc = 8 pF, GBW at
+       least 1.26 MHz and phase margin at least 68 degrees (``doc/core_sizing.md``). The RRL's
+       range is still to come (``unbuilt:cell:core``).
    * - R8
      - The plan took A_beta of both lvt devices as zero because the cards carry no beta term. The
        pfet's VGS mismatch at a forced current still falls with current density, so a model with
@@ -310,6 +331,6 @@ Its findings are entered here as the parts that they guard are built.
      - The fit reports A_VT, A_beta and their correlation, and ``padim.mismatch`` uses all three
        at each device's own gm/ID.
      - ``tests/test_mismatch.py``: 300 diode-connected pairs at 0.02 and 5 uA/um of each device
-       against the fitted model within 10 % (the pfet at 5 uA/um measures 4.60 mV against 5.07 mV
+       against the fitted model within 10 % (the pfet at 5 uA/um measures 4.60 mV against 5.08 mV
        from the fit and 6.89 mV from the card alone), and the input pair's 200-sample offset
        against the fit within 10 %

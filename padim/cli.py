@@ -71,6 +71,18 @@ def pelgrom(arguments):
     return 0
 
 
+def size(arguments):
+    from padim import size as sizing
+
+    command = "padim size " + " ".join(shlex.quote(str(word)) for word in [arguments.spec])
+    _, _, _, misses = sizing.size(arguments.spec, arguments.out, arguments.tables, command,
+                                  log=lambda line: print(line, flush=True))
+    if misses:
+        print(f"padim size: {len(misses)} rows missed: "
+              + ", ".join(f"{miss.row.figure} at {miss.worst}" for miss in misses), flush=True)
+    return 0
+
+
 def plot(arguments):
     from padim import plot as plotting
 
@@ -112,6 +124,12 @@ def main(argv=None):
     fit.add_argument("--kit", default="sky130A")
     fit.set_defaults(run=pelgrom)
 
+    sizing = commands.add_parser("size", help="size an op-amp against its spec at every corner")
+    sizing.add_argument("spec", type=Path, help="spec file, such as specs/core.toml")
+    sizing.add_argument("--out", type=Path, help="sizing file (default sizing/NAME.toml)")
+    sizing.add_argument("--tables", type=Path, default=Path("build/tables"))
+    sizing.set_defaults(run=size)
+
     charts = commands.add_parser("plot", help="draw gm/ID charts from the tables")
     charts.add_argument("--tables", type=Path, default=Path("build/tables"))
     charts.add_argument("--device", required=True)
@@ -124,9 +142,11 @@ def main(argv=None):
     charts.set_defaults(run=plot)
 
     arguments = parser.parse_args(argv)
+    if arguments.command == "size" and arguments.out is None:
+        arguments.out = Path("sizing") / f"{arguments.spec.stem}.toml"
     try:
         return arguments.run(arguments)
-    except (kit.KitError, ValueError, RuntimeError) as error:
+    except (kit.KitError, ValueError, RuntimeError, OSError) as error:
         print(f"padim {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,570 @@
+"""Folded-cascode core op-amp"""
+
+import cmath
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from padim import kit, mismatch
+from padim.table import TableError
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# Devices: name, group, device, drain, gate, source, bulk
+DEVICES = (
+    ("M1A", "pair", "nfet_01v8_lvt", "FA", "INN", "TAIL", "VSS"),
+    ("M1B", "pair", "nfet_01v8_lvt", "FB", "INP", "TAIL", "VSS"),
+    ("MT", "tail", "nfet_01v8_lvt", "TAIL", "IBIAS", "VSS", "VSS"),
+    ("M3A", "top", "pfet_01v8_lvt", "FA", "PB", "VDD", "VDD"),
+    ("M3B", "top", "pfet_01v8_lvt", "FB", "PB", "VDD", "VDD"),
+    ("M4A", "pcas", "pfet_01v8_lvt", "A", "VBP", "FA", "VDD"),
+    ("M4B", "pcas", "pfet_01v8_lvt", "B", "VBP", "FB", "VDD"),
+    ("M5A", "ncas", "nfet_01v8_lvt", "A", "VBN", "XA", "VSS"),
+    ("M5B", "ncas", "nfet_01v8_lvt", "B", "VBN", "XB", "VSS"),
+    ("M6A", "mirror", "nfet_01v8_lvt", "XA", "A", "VSS", "VSS"),
+    ("M6B", "mirror", "nfet_01v8_lvt", "XB", "A", "VSS", "VSS"),
+    ("M7", "stage2", "nfet_01v8_lvt", "OUT", "B", "VSS", "VSS"),
+    ("M8", "load2", "pfet_01v8_lvt", "OUT", "PB", "VDD", "VDD"),
+    ("MB1", "bias_n", "nfet_01v8_lvt", "IBIAS", "IBIAS", "VSS", "VSS"),
+    ("MB2", "bias_pn", "nfet_01v8_lvt", "PB", "IBIAS", "VSS", "VSS"),
+    ("MB3", "bias_p", "pfet_01v8_lvt", "PB", "PB", "VDD", "VDD"),
+    ("MB4", "vbn_src", "pfet_01v8_lvt", "VBN", "PB", "VDD", "VDD"),
+    ("MB5", "vbn", "nfet_01v8_lvt", "VBN", "VBN", "VSS", "VSS"),
+    ("MB6", "vbp_sink", "nfet_01v8_lvt", "VBP", "IBIAS", "VSS", "VSS"),
+    ("MB7", "vbp", "pfet_01v8_lvt", "VBP", "VBP", "VDD", "VDD"),
+)
+PORTS = ("INP", "INN", "OUT", "IBIAS", "VDD", "VSS")
+GROUPS = tuple(dict.fromkeys(group for _, group, *_ in DEVICES))
+
+# Mirror families share finger width and L with their reference, the first group of each
+FAMILIES = {
+    "nbias": ("bias_n", "tail", "bias_pn", "vbp_sink"),
+    "pbias": ("bias_p", "top", "load2", "vbn_src"),
+    "mirror": ("mirror", "stage2"),
+}
+
+# Design currents of each group, from the branch currents of [start]
+CURRENTS = {
+    "pair": "i_pair", "tail": "2 i_pair", "top": "i_pair + i_cascode", "pcas": "i_cascode",
+    "ncas": "i_cascode", "mirror": "i_cascode", "stage2": "i_stage2", "load2": "i_stage2",
+    "bias_n": "ibias", "bias_pn": "i_bias_p", "bias_p": "i_bias_p", "vbn_src": "i_vbn", "vbn": "i_vbn",
+    "vbp_sink": "i_vbp", "vbp": "i_vbp",
+}
+BRANCHES = ("i_pair", "i_cascode", "i_stage2", "i_bias_p", "i_vbn", "i_vbp")
+
+# Groups whose mismatch moves the input offset
+OFFSET_GROUPS = ("pair", "top", "mirror")
+
+# Devices whose thermal noise is counted, a pair of each
+NOISE_GROUPS = ("pair", "top", "mirror")
+
+# Node solution
+SETTLE_V = 1e-7
+SWEEPS = 200
+DAMP_AFTER = 50
+DAMPING = 0.5
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+class CornerFailure(RuntimeError):
+    """A corner that the model cannot bias: a device out of saturation or a node off the grid"""
+
+
+@dataclass
+class Sizes:
+    finger_w: float
+    length: float
+    fingers: int
+
+    @property
+    def width(self):
+        return self.finger_w * self.fingers
+
+    @property
+    def area(self):
+        return self.finger_w * self.fingers * self.length
+
+
+@dataclass
+class Design:
+    sizes: dict                  # group -> Sizes
+    cc: float                    # F
+    rz: float                    # Ohm
+    currents: dict = field(default_factory=dict)   # branch -> A, the design intent
+
+    def device(self, group):
+        return self.sizes[group]
+
+
+def polarity(device):
+    return kit.device(device).polarity
+
+
+def group_current(group, branches, ibias):
+    values = dict(branches, ibias=ibias)
+    expression = CURRENTS[group]
+    if expression == "2 i_pair":
+        return 2 * values["i_pair"]
+    if expression == "i_pair + i_cascode":
+        return values["i_pair"] + values["i_cascode"]
+    return values[expression]
+
+
+# First cut
+def start_number(start, key, where="[start] "):
+    value = start.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise ModelError(f"{where}{key} must be a number above 0, not {value!r}")
+    return float(value)
+
+
+def first_cut(spec, tables, log=print):
+    """Sizes by the usual gm/ID flow at the sizing corner: W from ID/W at each group's gm/ID and L
+
+    A group of [start] gives finger_w and l, and either gm_id or fingers (as drawn). The reference
+    of a mirror family takes the family's finger width, L and density, and every member then
+    takes whole fingers in the ratio of its current.
+    """
+    start = spec.start
+    unknown = set(start) - set(BRANCHES) - set(GROUPS) - {"cc", "rz_gm"}
+    if unknown:
+        raise ModelError(f"[start] has unknown keys {', '.join(sorted(unknown))}; it takes the branch currents "
+                         f"{', '.join(BRANCHES)}, cc, rz_gm and the groups {', '.join(GROUPS)}")
+    branches = {branch: start_number(start, branch) for branch in BRANCHES}
+    currents = {group: group_current(group, branches, spec.ibias) for group in GROUPS}
+    corner = spec.table_corner(spec.sizing_corner)
+    devices = dict((row[1], row[2]) for row in DEVICES)
+    sizes = {}
+    for group in GROUPS:
+        entry = start.get(group)
+        if entry is None:
+            continue
+        if not isinstance(entry, dict):
+            raise ModelError(f"[start.{group}] is not a table")
+        where = f"[start.{group}] "
+        finger_w = kit.finger_width(start_number(entry, "finger_w", where))
+        length = start_number(entry, "l", where)
+        kit.check_size(kit.device(devices[group]), length, finger_w)
+        if ("fingers" in entry) == ("gm_id" in entry):
+            raise ModelError(f"{where}gives {'both' if 'fingers' in entry else 'neither'} of fingers and gm_id")
+        if "fingers" in entry:
+            sizes[group] = Sizes(finger_w, length, int(start_number(entry, "fingers", where)))
+            log(f"  {group:9} {finger_w:g} um / {length:g} um x {sizes[group].fingers} as given")
+            continue
+        gm_id = start_number(entry, "gm_id", where)
+        table = tables.get(devices[group], corner, finger_w)
+        sign = polarity(devices[group])
+        diode = group in ("vbn", "vbp")
+        vds = 0.3
+        for _ in range(4 if diode else 1):
+            vgs = table.lookup_vgs(L=length, VDS=sign * vds, VSB=0.0, GM_ID=gm_id)
+            vds = abs(vgs) if diode else vds
+        density = table.lookup("ID_W", L=length, VGS=vgs, VDS=sign * vds, VSB=0.0)
+        fingers = max(1, round(currents[group] / (density * finger_w)))
+        sizes[group] = Sizes(finger_w, length, fingers)
+        log(f"  {group:9} {finger_w:g} um / {length:g} um x {fingers} from gm/ID {gm_id:g} "
+            f"({density * 1e6:.4g} uA/um at |VGS| {abs(vgs):.3f} V)")
+
+    # Mirror families in whole fingers
+    for family, members in FAMILIES.items():
+        anchors = [member for member in members if member in sizes]
+        if len(anchors) != 1:
+            raise ModelError(f"[start] must size exactly one group of the {family} family "
+                             f"({', '.join(members)}), not {len(anchors)}")
+        anchor = anchors[0]
+        reference = members[0]
+        shape = sizes[anchor]
+        asked = shape.fingers
+        count = reference_fingers(asked * currents[reference] / currents[anchor],
+                                  [currents[member] / currents[reference] for member in members[1:]])
+        sizes[reference] = Sizes(shape.finger_w, shape.length, count)
+        drawn = count if anchor == reference else max(1, round(count * currents[anchor] / currents[reference]))
+        if abs(drawn - asked) > max(1, 0.5 * asked):
+            raise ModelError(f"the {family} family cannot hold {anchor}'s gm/ID: it asks for {asked} fingers, "
+                             f"but {reference} x {count} at {currents[reference] * 1e6:g} uA gives {drawn}; "
+                             f"change the gm/ID or the branch currents")
+        for member in members[1:]:
+            fingers = max(1, round(count * currents[member] / currents[reference]))
+            sizes[member] = Sizes(shape.finger_w, shape.length, fingers)
+            ratio = fingers / count * currents[reference] / currents[member]
+            log(f"  {member:9} {shape.finger_w:g} um / {shape.length:g} um x {fingers}, mirrored from "
+                f"{reference} x {count} ({ratio:.3f} of its design current)")
+
+    design = Design(sizes, start_number(start, "cc"), 0.0, dict(branches, ibias=spec.ibias))
+
+    # Nulling resistor as a multiple of 1/gm2 at the sizing corner
+    factor = start_number(start, "rz_gm")
+    try:
+        biaser, nodes, _ = solve(design, spec, spec.sizing_corner, tables)
+    except CornerFailure as failure:
+        raise ModelError(f"the first cut has no bias at the sizing corner {spec.sizing_corner}: {failure}") from None
+    vgs, vds, vsb = device_bias("M7", *[row for row in DEVICES if row[0] == "M7"][0][2:], nodes)
+    gm2 = biaser.point("nfet_01v8_lvt", sizes["stage2"], vgs, vds, vsb, "M7")["GM"]
+    design.rz = float(f"{factor / gm2:.3g}")
+    log(f"  Cc {design.cc * 1e12:g} pF, Rz {design.rz / 1e3:g} kOhm ({factor:g} / gm2 of {gm2 * 1e6:.2f} uS)")
+    return design
+
+
+def reference_fingers(ideal, ratios, tolerance=0.05):
+    """Fingers of a mirror reference nearest an ideal count whose members round within a tolerance
+
+    Counts from one to four times the ideal one are tried. Of those whose members all take whole
+    fingers within the tolerance of their currents, the one nearest the ideal count is taken;
+    where none does, the one of least error.
+    """
+    def error(count):
+        return max((abs(max(1, round(count * ratio)) / (count * ratio) - 1) for ratio in ratios), default=0.0)
+
+    counts = range(1, 4 * max(1, round(ideal)) + 1)
+    good = [count for count in counts if error(count) <= tolerance]
+    if good:
+        return min(good, key=lambda count: (abs(count - ideal), count))
+    return min(counts, key=lambda count: (error(count), abs(count - ideal)))
+
+
+# Operating points
+class Biaser:
+    """Bias solutions of single devices at one corner from the tables"""
+
+    def __init__(self, tables, corner):
+        self.tables = tables
+        self.corner = corner
+
+    def table(self, device, finger_w):
+        return self.tables.get(device, self.corner, finger_w)
+
+    def point(self, device, sizes, vgs, vds, vsb, name):
+        """All stored quantities at a bias, as magnitudes, with signed voltages given"""
+        sign = polarity(device)
+        try:
+            point = self.table(device, sizes.finger_w).operating_point(
+                L=sizes.length, VGS=sign * vgs, VDS=sign * vds, VSB=sign * vsb, fingers=sizes.fingers)
+        except TableError as error:
+            raise CornerFailure(f"{name} at |VGS| {vgs:.3f} V, |VDS| {vds:.3f} V, |VSB| {vsb:.3f} V: {error}") from None
+        return point
+
+    def gate(self, device, sizes, current, vds, vsb, name, guess=0.45, diode=False):
+        """|VGS| that carries a current, by Newton steps on ln ID; a diode has VDS = VGS"""
+        vgs = guess
+        for _ in range(60):
+            drain = vgs if diode else vds
+            point = self.point(device, sizes, vgs, drain, vsb, name)
+            gm_id = point["GM"] / point["ID"]
+            step = (math.log(current) - math.log(point["ID"])) / max(gm_id, 1.0)
+            step = max(-0.1, min(0.1, step))
+            vgs += step
+            if abs(step) < 1e-9:
+                return vgs
+        raise CornerFailure(f"{name}: |VGS| for {current * 1e6:.3f} uA did not settle")
+
+    def current(self, device, sizes, vgs, vds, vsb, name):
+        return self.point(device, sizes, vgs, vds, vsb, name)["ID"]
+
+
+@dataclass
+class Corner:
+    corner: str
+    nodes: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)   # device -> operating point and bias
+    figures: dict = field(default_factory=dict)
+    terms: dict = field(default_factory=dict)    # offset and noise terms
+    failure: str = None
+
+
+def solve(design, spec, corner, tables):
+    """Node voltages and device currents at one corner, iterated until they settle"""
+    biaser = Biaser(tables, spec.table_corner(corner))
+    vdd, vcm, vout = spec.supply, spec.common_mode, spec.common_mode
+    sizes = design.sizes
+    n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
+
+    nodes = {"VDD": vdd, "VSS": 0.0, "INP": vcm, "INN": vcm, "OUT": vout, "IBIAS": 0.45, "PB": vdd - 0.5,
+             "VBN": 0.6, "VBP": vdd - 0.7, "TAIL": 0.15, "FA": vdd - 0.2, "FB": vdd - 0.2, "A": 0.45, "B": 0.45,
+             "XA": 0.15, "XB": 0.15}
+    currents = {}
+    for sweep in range(SWEEPS):
+        old = dict(nodes)
+
+        # Bias network from IBIAS
+        nodes["IBIAS"] = biaser.gate(n, sizes["bias_n"], spec.ibias, 0, 0, "MB1", nodes["IBIAS"], diode=True)
+        vgs_n = nodes["IBIAS"]
+        currents["bias_p"] = biaser.current(n, sizes["bias_pn"], vgs_n, nodes["PB"], 0, "MB2")
+        vsg_p = biaser.gate(p, sizes["bias_p"], currents["bias_p"], 0, 0, "MB3", vdd - nodes["PB"], diode=True)
+        nodes["PB"] = vdd - vsg_p
+        currents["vbn"] = biaser.current(p, sizes["vbn_src"], vsg_p, vdd - nodes["VBN"], 0, "MB4")
+        nodes["VBN"] = biaser.gate(n, sizes["vbn"], currents["vbn"], 0, 0, "MB5", nodes["VBN"], diode=True)
+        currents["vbp"] = biaser.current(n, sizes["vbp_sink"], vgs_n, nodes["VBP"], 0, "MB6")
+        nodes["VBP"] = vdd - biaser.gate(p, sizes["vbp"], currents["vbp"], 0, 0, "MB7", vdd - nodes["VBP"],
+                                         diode=True)
+
+        # Tail and input pair
+        currents["tail"] = biaser.current(n, sizes["tail"], vgs_n, nodes["TAIL"], 0, "MT")
+        currents["pair"] = currents["tail"] / 2
+        vgs_1 = biaser.gate(n, sizes["pair"], currents["pair"], nodes["FB"] - nodes["TAIL"], nodes["TAIL"], "M1B",
+                            vcm - nodes["TAIL"])
+        nodes["TAIL"] = vcm - vgs_1
+
+        # Second stage sets the output node of the first
+        currents["stage2"] = biaser.current(p, sizes["load2"], vsg_p, vdd - vout, 0, "M8")
+        nodes["B"] = biaser.gate(n, sizes["stage2"], currents["stage2"], vout, 0, "M7", nodes["B"])
+
+        # Both sides of the folded cascode
+        for side, output in (("A", "A"), ("B", "B")):
+            folding, source = "F" + side, "X" + side
+            top = biaser.current(p, sizes["top"], vsg_p, vdd - nodes[folding], 0, "M3" + side)
+            cascode = top - currents["pair"]
+            if cascode <= 0:
+                raise CornerFailure(f"M3{side} gives {top * 1e6:.3f} uA, no more than the pair's "
+                                    f"{currents['pair'] * 1e6:.3f} uA, so the cascode M4{side} carries no current")
+            currents["top" + side] = top
+            currents["cascode" + side] = cascode
+            vsg_4 = biaser.gate(p, sizes["pcas"], cascode, nodes[folding] - nodes[output], vdd - nodes[folding],
+                                "M4" + side, nodes[folding] - nodes["VBP"])
+            nodes[folding] = nodes["VBP"] + vsg_4
+            vgs_5 = biaser.gate(n, sizes["ncas"], cascode, nodes[output] - nodes[source], nodes[source],
+                                "M5" + side, nodes["VBN"] - nodes[source])
+            nodes[source] = nodes["VBN"] - vgs_5
+            if side == "A":
+                nodes["A"] = biaser.gate(n, sizes["mirror"], cascode, nodes["XA"], 0, "M6A", nodes["A"])
+
+        # Stop when no node moves, and damp a solution that keeps swinging
+        change = max(abs(nodes[name] - old[name]) for name in nodes)
+        if change < SETTLE_V:
+            break
+        if sweep >= DAMP_AFTER:
+            for name in nodes:
+                nodes[name] = old[name] + DAMPING * (nodes[name] - old[name])
+    else:
+        moving = sorted((name for name in nodes if abs(nodes[name] - old[name]) >= SETTLE_V),
+                        key=lambda name: -abs(nodes[name] - old[name]))
+        shift = abs(nodes[moving[0]] - old[moving[0]]) * 1e3
+        stuck = []
+        for name, group, device, drain, gate, source, bulk in DEVICES:
+            vgs, vds, vsb = device_bias(name, device, drain, gate, source, bulk, nodes)
+            try:
+                point = biaser.point(device, sizes[group], vgs, max(vds, 0.025), vsb, name)
+            except CornerFailure:
+                stuck.append(name)
+                continue
+            if vds < abs(point["VDSAT"]):
+                stuck.append(name)
+        around = [row[0] for row in DEVICES if moving[0] in (row[3], row[5])]
+        state = (f"{', '.join(stuck)} {'is' if len(stuck) == 1 else 'are'} out of saturation or off the grid"
+                 if stuck else "every device is in saturation")
+        raise CornerFailure(f"the node voltages did not settle in {SWEEPS} sweeps: {', '.join(moving)} still move "
+                            f"(up to {shift:.3g} mV a sweep, most at {moving[0]} between "
+                            f"{', '.join(around)}), and {state}")
+
+    currents["mirror_out"] = biaser.current(n, sizes["mirror"], nodes["A"], nodes["XB"], 0, "M6B")
+    return biaser, nodes, currents
+
+
+def device_bias(name, device, drain, gate, source, bulk, nodes):
+    """|VGS|, |VDS| and |VSB| of a device from its node voltages"""
+    sign = polarity(device)
+    return (sign * (nodes[gate] - nodes[source]), sign * (nodes[drain] - nodes[source]),
+            sign * (nodes[source] - nodes[bulk]))
+
+
+# Figures of one corner
+def loop_gain(frequency, a0, poles, zeros):
+    """Loop gain at a frequency from its DC value, poles and zeros in rad/s (a negative zero lies in the right half-plane)"""
+    s = 2j * math.pi * frequency
+    value = complex(a0)
+    for pole in poles:
+        value /= 1 + s / pole
+    for zero in zeros:
+        value *= 1 + s / zero
+    return value
+
+
+def crossover(a0, poles, zeros):
+    """Unity-gain frequency and phase margin of a loop gain"""
+    if a0 <= 1:
+        raise ModelError(f"a DC loop gain of {a0:g} never crosses unity")
+    low, high = 1e-3, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop_gain(middle, a0, poles, zeros)) > 1:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-10:
+            break
+    frequency = math.sqrt(low * high)
+
+    # Unwrap the phase from DC so that more than 180 degrees of lag shows as a negative margin
+    grid = np.logspace(-3, math.log10(frequency), 400)
+    phases = np.unwrap([cmath.phase(loop_gain(f, a0, poles, zeros)) for f in grid])
+    return frequency, 180.0 + math.degrees(phases[-1])
+
+
+def figures(design, spec, corner, tables, pelgrom):
+    """Every predicted figure of one corner, or the reason that it has none"""
+    result = Corner(corner)
+    try:
+        biaser, nodes, currents = solve(design, spec, corner, tables)
+    except CornerFailure as failure:
+        result.failure = str(failure)
+        return result
+    result.nodes, result.currents = nodes, currents
+
+    # Operating point of every device at its node voltages
+    points = {}
+    try:
+        for name, group, device, drain, gate, source, bulk in DEVICES:
+            vgs, vds, vsb = device_bias(name, device, drain, gate, source, bulk, nodes)
+            if vds <= 0:
+                raise CornerFailure(f"{name} has |VDS| {vds:.3f} V")
+            point = biaser.point(device, design.sizes[group], vgs, vds, vsb, name)
+            point.update(VGS_BIAS=vgs, VDS_BIAS=vds, VSB_BIAS=vsb, SLACK=vds - abs(point["VDSAT"]))
+            points[name] = point
+    except CornerFailure as failure:
+        result.failure = str(failure)
+        return result
+    result.points = points
+
+    # Saturation
+    slack_device = min(points, key=lambda name: points[name]["SLACK"])
+    slack = points[slack_device]["SLACK"]
+    if slack < 0:
+        result.failure = (f"{slack_device} leaves saturation: |VDS| {points[slack_device]['VDS_BIAS']:.3f} V "
+                          f"against VDSAT {abs(points[slack_device]['VDSAT']):.3f} V")
+        return result
+
+    m1, m3, m4, m5, m6 = (points[name] for name in ("M1B", "M3B", "M4B", "M5B", "M6B"))
+    m7, m8 = points["M7"], points["M8"]
+    gm1 = m1["GM"]
+
+    # Gain
+    below_p = 1 / (m3["GDS"] + m1["GDS"])
+    r_up = (1 + (m4["GM"] + m4["GMB"]) / m4["GDS"]) * below_p + 1 / m4["GDS"]
+    r_down = (1 + (m5["GM"] + m5["GMB"]) / m5["GDS"]) / m6["GDS"] + 1 / m5["GDS"]
+    r_out1 = r_up * r_down / (r_up + r_down)
+    a1 = gm1 * r_out1
+    g_out2 = m7["GDS"] + m8["GDS"] + 1 / spec.rload
+    a2 = m7["GM"] / g_out2
+    a0 = a1 * a2
+
+    # Poles and zeros of the loop
+    c_b = m4["CDD"] + m5["CDD"] + m7["CGG"]
+    c_folding = m1["CDD"] + m3["CDD"] + m4["CGS"]
+    c_mirror = points["M6A"]["CGG"] + points["M6B"]["CGG"] + points["M4A"]["CDD"] + points["M5A"]["CDD"]
+    folding_pole = (m4["GM"] + m4["GMB"]) / c_folding
+    mirror_pole = points["M6A"]["GM"] / c_mirror
+    zero_resistance = 1 / m7["GM"] - design.rz
+    margins = {}
+    unity = {}
+    for load in spec.cload:
+        c_out = load + m7["CDD"] + m8["CDD"]
+        dominant = 1 / (r_out1 * (c_b + design.cc * (1 + a2)) + (c_out + design.cc) / g_out2)
+        second = m7["GM"] * design.cc / (c_b * c_out + design.cc * (c_b + c_out))
+        third = 1 / (design.rz * c_b) if design.rz > 0 else math.inf
+        poles = [dominant, second, folding_pole, mirror_pole] + ([third] if math.isfinite(third) else [])
+        zeros = [2 * mirror_pole]
+        if abs(zero_resistance) > 0:
+            # A positive value is a right half-plane zero, which the loop gain holds as 1 - s/z
+            zeros.append(-1 / (design.cc * zero_resistance))
+        frequency, margin = crossover(a0, poles, zeros)
+        key = load_key(load)
+        margins[key] = margin
+        unity[key] = frequency
+
+    # Offset, term by term at the corner's temperature
+    temp = kit.corner(spec.table_corner(corner)).temp
+    terms = {}
+    for group in OFFSET_GROUPS:
+        name = {"pair": "M1B", "top": "M3B", "mirror": "M6B"}[group]
+        device = dict((row[0], row[2]) for row in DEVICES)[name]
+        a_vt, a_beta, rho = pelgrom(device, temp)
+        point = points[name]
+        sigma = mismatch.vgs_sigma(a_vt, a_beta, rho, point["GM"] / point["ID"], design.sizes[group].area)
+        terms[f"offset_{group}_mv"] = sigma * point["GM"] / gm1 * 1e3
+    offset = math.sqrt(sum(value ** 2 for value in terms.values()))
+
+    # Thermal noise of the pair, the top sources and the mirror mains, referred to the input
+    noise = 0.0
+    for group, name in zip(NOISE_GROUPS, ("M1B", "M3B", "M6B")):
+        density = thermal_current_noise(biaser, dict((row[0], row[2]) for row in DEVICES)[name],
+                                        design.sizes[group], points[name])
+        terms[f"noise_{group}_nv"] = math.sqrt(2 * density) / gm1 * 1e9
+        noise += 2 * density
+    noise_nv = math.sqrt(noise) / gm1 * 1e9
+
+    # Supply current from VDD, IBIAS included
+    supply = (currents["topA"] + currents["topB"] + currents["stage2"] + currents["bias_p"] + currents["vbn"]
+              + currents["vbp"] + spec.ibias)
+
+    result.figures = {
+        "dc_gain_db": 20 * math.log10(a0),
+        "a1_db": 20 * math.log10(a1),
+        "a2_db": 20 * math.log10(a2),
+        "gbw_mhz": gm1 / (2 * math.pi * design.cc) / 1e6,
+        "offset_mv": offset,
+        "noise_nv": noise_nv,
+        "supply_ua": supply * 1e6,
+        "slack_mv": slack * 1e3,
+        "gm1_us": gm1 * 1e6,
+        "gm2_us": m7["GM"] * 1e6,
+        "tail_slack_mv": points["MT"]["SLACK"] * 1e3,
+        "systematic_offset_mv": (currents["mirror_out"] - currents["cascodeB"]) / gm1 * 1e3,
+        "r_up_mohm": r_up / 1e6,
+        "r_down_mohm": r_down / 1e6,
+        "folding_pole_mhz": folding_pole / (2 * math.pi) / 1e6,
+        "mirror_pole_mhz": mirror_pole / (2 * math.pi) / 1e6,
+    }
+    for key, margin in margins.items():
+        result.figures[f"pm_deg_{key}"] = margin
+        result.figures[f"unity_mhz_{key}"] = unity[key] / 1e6
+    result.terms = terms
+    result.terms["slack_device"] = slack_device
+    return result
+
+
+def load_key(load):
+    """The suffix of a load capacitance's figures, such as 0p5p for 0.5 pF"""
+    return f"{load * 1e12:g}p".replace(".", "p")
+
+
+FIXED_FIGURES = ("dc_gain_db", "a1_db", "a2_db", "gbw_mhz", "offset_mv", "noise_nv", "supply_ua", "slack_mv",
+                 "gm1_us", "gm2_us", "tail_slack_mv", "systematic_offset_mv", "r_up_mohm", "r_down_mohm",
+                 "folding_pole_mhz", "mirror_pole_mhz")
+
+
+def figure_names(spec):
+    """Every figure that the model gives for a spec"""
+    names = list(FIXED_FIGURES)
+    for load in spec.cload:
+        names += [f"pm_deg_{load_key(load)}", f"unity_mhz_{load_key(load)}"]
+    return names
+
+
+def thermal_current_noise(biaser, device, sizes, point):
+    """Thermal drain current noise in A2/Hz at a device's own bias
+
+    The tables hold noise at |VDS| = 0.6 V and no body bias only, so the density per ampere of
+    drain current is read there at the same gm/ID, along the branch above the gm/ID peak. A gm/ID
+    beyond the branch takes the value at its end; in weak inversion the kit's thermal noise stays
+    near twice the shot noise 2 q ID, not at it.
+    """
+    table = biaser.table(device, sizes.finger_w)
+    key = (str(table.path), sizes.length)
+    if key not in NOISE_CURVES:
+        grid = table.header["grid"]
+        gates = grid["NOISE_VGS"]
+        gm_id = table.lookup("GM_ID", L=sizes.length, VGS=gates, VDS=grid["NOISE_VDS"], VSB=0.0)
+        current = table.lookup("ID", L=sizes.length, VGS=gates, VDS=grid["NOISE_VDS"], VSB=0.0)
+        ratio = table.noise("STH", L=sizes.length, VGS=gates) / current
+        peak = int(np.argmax(gm_id))
+        NOISE_CURVES[key] = (gm_id[peak:][::-1], ratio[peak:][::-1])
+    gm_ids, ratios = NOISE_CURVES[key]
+    return float(np.interp(point["GM"] / point["ID"], gm_ids, ratios)) * point["ID"]
+
+
+NOISE_CURVES = {}

@@ -43,7 +43,16 @@ padim also measures the mismatch coefficients of both devices from pair Monte Ca
     padim pelgrom                        # writes sizing/pelgrom.toml; `make pelgrom` also draws the chart
 
 The method, the coefficients and their check against forced-current pairs are in `doc/pelgrom.md`.
-The sizing and the prediction test are not built yet (see `signoff/pending`).
+
+The core op-amp is sized against `specs/core.toml`, which holds its rows at 1.2 V and the first
+cut's gm/ID and L of each group:
+
+    padim size specs/core.toml           # writes sizing/core.toml and prints every corner
+
+The model solves the node voltages at each of the seven corners with W fixed, and predicts gain,
+phase margin, GBW, offset sigma, thermal noise, supply current and headroom slack. The circuit, the
+model and the predictions are in `doc/core_sizing.md`. The scipy search and the prediction test
+against ngspice are not built yet (see `signoff/pending`).
 
 ## Tools you need
 

@@ -1,0 +1,109 @@
+# Core op-amp sizing
+
+The core of the chopper amplifier is a two-stage folded-cascode op-amp. padim models it from the
+lookup tables at every corner and writes its sizes and predictions to `sizing/core.toml`:
+
+    padim size specs/core.toml      # or `make sizing`; prints one table a corner
+
+`specs/core.toml` holds the rows that one core must meet at 1.2 V and the first cut's starting
+point. CI runs `make sizing-check`, which regenerates the sizing into `build/sizing/` and compares
+it with the committed file.
+
+## Circuit
+
+| Device | Group | Drain | Gate | Source | Role |
+|---|---|---|---|---|---|
+| M1A, M1B | pair | FA, FB | INN, INP | TAIL | NMOS input pair, as drawn in `layout/input_pair.tcl` |
+| MT | tail | TAIL | IBIAS | VSS | tail source, a long device in weak inversion |
+| M3A, M3B | top | FA, FB | PB | VDD | PMOS current sources at the folding nodes |
+| M4A, M4B | pcas | A, B | VBP | FA, FB | PMOS cascodes |
+| M5A, M5B | ncas | A, B | VBN | XA, XB | NMOS cascodes of the wide-swing mirror |
+| M6A, M6B | mirror | XA, XB | A | VSS | mirror mains; A is the diode node, B the first-stage output |
+| M7 | stage2 | OUT | B | VSS | NMOS common-source second stage, at the mirror mains' density |
+| M8 | load2 | OUT | PB | VDD | PMOS load of the second stage |
+| MB1 | bias_n | IBIAS | IBIAS | VSS | diode of the 1 uA reference |
+| MB2, MB3 | bias_pn, bias_p | PB | IBIAS, PB | VSS, VDD | PB diode and the branch that feeds it |
+| MB4, MB5 | vbn_src, vbn | VBN | PB, VBN | VDD, VSS | NMOS cascode bias |
+| MB6, MB7 | vbp_sink, vbp | VBP | IBIAS, VBP | VSS, VDD | PMOS cascode bias |
+
+Miller compensation runs from B to OUT through Rz in series with Cc. The input chopper, the output
+chopper and the ripple-reduction loop are not part of this model; they hold the core in one phase
+with the RRL off, as `core_ac` and `core_dc` do. Every bulk is at its rail.
+
+## How the model predicts a corner
+
+W and the branch ratios stay as sized. At each corner the node voltages are solved from the bias
+network in sweeps until no node moves by more than 0.1 uV: the IBIAS diode, the PB diode and its
+feeding branch, the VBN and VBP diodes, the tail at its own VDS, the pair at the tail voltage with
+its body effect, the folding nodes from VBP and the cascode's VSG, the mirror source from VBN, the
+diode node from the mirror mains, and node B from the second stage's VGS at its current. Every
+mirror output takes the current of its reference's VGS at its own VDS, so a tail at 0.21 V
+delivers 5.79 uA where its 5:30 ratio asks for 6 uA. A device whose bias leaves a table's grid,
+or whose |VDS| falls below VDSAT, ends the corner with a message that names it.
+
+| Figure | Model |
+|---|---|
+| DC gain | gm1 Rout1 gm7 / (gds7 + gds8 + 1/rload), Rout1 the cascode mirror's output resistance in parallel with the PMOS cascode's over gds3 + gds1 |
+| GBW | gm1 / (2 pi Cc) |
+| Phase margin | crossover of the loop gain with the dominant and second-stage poles, the pole of Rz, the folding-node pole, the mirror pole with its zero at twice its frequency, and the nulling zero |
+| Offset sigma | pair, top sources and mirror mains, each from the Pelgrom fit at the corner's temperature and the group's gm/ID, referred by gm/gm1 |
+| Thermal noise | the same three pairs of devices, each density per ampere read at the same gm/ID on the tables' noise grid, referred by 1/gm1 |
+| Supply current | both top sources, the second-stage load, the three bias branches and IBIAS |
+| Slack | the least |VDS| - VDSAT of any device |
+
+The tables hold no junction capacitance (the characterisation decks give no drain area), so the
+capacitances at the folding nodes, node B and the output are the intrinsic ones. The noise leaves
+out the cascodes, the tail and the bias network, whose noise is common to both sides or divided
+by the cascode gain, and it holds no flicker noise.
+
+## First cut
+
+Each group of `[start]` gives its finger width, L and either a gm/ID at the sizing corner (tt)
+or, for the input pair, its fingers as drawn. W follows from ID/W at that gm/ID, rounded to whole
+fingers. The three mirror families (IBIAS, PB and the NMOS mirror with the second stage) share the
+finger width and L of their sized member, and each member takes whole fingers in the ratio of its
+current. A reference takes the count nearest its ideal one at which every member lands within 5 % of its
+design current, and the first cut is refused where that moves the sized member by more than half
+its fingers. Rz is 1.5 / gm7 at the sizing corner, rounded to three digits.
+
+| Branch | Current | Sizes |
+|---|---|---|
+| Input pair | 3 uA a device | 48 fingers of 5 um / 1 um a device, as drawn |
+| Tail | 6 uA (5.79 uA at tt) | 30 fingers of 5 um / 8 um, from 5 at 1 uA |
+| Top sources | 4 uA a side | 10 fingers of 5 um / 8 um |
+| Cascode branches | 1 uA a side (1.12 uA at tt) | PMOS 7 x 5 um / 3 um, NMOS 3 x 5 um / 2 um, mains 2 x 5 um / 4 um |
+| Second stage | 3.5 uA | 7 x 5 um / 4 um, load 9 x 5 um / 8 um |
+| Bias branches | 0.4 uA each | VBN diode 1 um / 8 um, VBP diode 1 um / 8 um |
+| Compensation | | Cc 8 pF, Rz 20.2 kOhm |
+
+## Predictions
+
+From `padim size specs/core.toml` on 2026-12-20 with the tables of `make tables-ci`. Every row is
+met at every corner except the thermal noise at the two hot corners.
+
+| Corner | DC gain (dB) | A1 (dB) | PM 0.5 pF (deg) | PM 3 pF (deg) | GBW (MHz) | Offset sigma (mV) | Noise (nV/rtHz) | Supply (uA) | Slack (mV) | gm1 (uS) | Tail slack (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 106.2 | 77.0 | 93.6 | 75.9 | 1.59 | 0.676 | 29.1 | 13.9 | 73 | 79.9 | 152 |
+| ss_cold | 106.9 | 77.1 | 100.5 | 81.0 | 1.85 | 0.672 | 23.0 | 13.3 | 70 | 93.1 | 93 |
+| ss_hot | 104.9 | 76.8 | 83.5 | 68.0 | 1.26 | 0.697 | 39.3 | 14.1 | 88 | 63.5 | 191 |
+| ff_cold | 106.4 | 76.3 | 101.7 | 82.2 | 1.89 | 0.662 | 22.7 | 13.8 | 61 | 95.1 | 130 |
+| ff_hot | 104.0 | 75.7 | 84.7 | 69.2 | 1.28 | 0.690 | 38.9 | 14.4 | 76 | 64.3 | 228 |
+| sf_cold | 107.1 | 77.2 | 100.2 | 80.6 | 1.90 | 0.663 | 22.5 | 13.3 | 69 | 95.2 | 137 |
+| fs_cold | 106.1 | 76.0 | 101.9 | 82.6 | 1.84 | 0.673 | 23.1 | 13.8 | 63 | 92.8 | 85 |
+| Row | at least 90 | at least 70 | at least 60 | at least 60 | at least 1 | at most 0.8 | at most 31.8 | at most 16 | at least 50 | | |
+
+The noise row misses at ss_hot (39.3 nV/rtHz) and ff_hot (38.9 nV/rtHz) and stands in
+`signoff/pending`. The input pair alone gives about 29 nV/rtHz there, because its gm/ID falls to
+about 21 at 125 C and the kit's thermal noise in weak inversion is close to twice the shot noise;
+the top sources and mirror mains add 19 and 16 nV/rtHz. The pair's current is fixed at 3 uA by
+the drawn pair and the supply budget, so the first cut does not meet the row at 125 C. The
+architecture expects this stretch miss at ff_hot.
+
+gm1 spreads from 63.5 uS (ss_hot) to 95.2 uS (sf_cold). Cc = 8 pF gives at least 1.26 MHz of GBW
+at the smallest gm1, and the phase margin stays at least 68 degrees at the largest.
+
+## Time
+
+One evaluation at seven corners takes 0.41 s once the tables are open. The whole command takes
+about 19 s, most of it to read the 24 tables that the core uses (about 14 s). These times are from
+one run on this machine with other work running; `.ci/run` prints the step times on two cores.
