@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := input_pair input_chopper feedback_array
 
-.PHONY: all setup layout checks run test tables tables-ci pelgrom pelgrom-check sizing sizing-check plots clean
+.PHONY: all setup layout checks run test tables tables-ci pelgrom pelgrom-check sizing sizing-check verify-check plots clean
 
 all: layout
 
@@ -35,8 +35,10 @@ PADIM := $(VENV)/bin/padim
 tables: setup
 	$(PADIM) tables --out $(TABLES)
 
+# The CI drops the tables' run folders, because every planted fault copies the build folder
 tables-ci: setup
 	$(PADIM) tables --out $(TABLES) --corners tt27 ss-40 ss125 ff-40 ff125 sf-40 fs-40 --widths 1 5
+	rm -rf build/runs/tables
 
 # Pelgrom coefficients: the committed file, and a rebuild that must equal it
 pelgrom: setup
@@ -53,6 +55,12 @@ sizing: setup
 sizing-check: setup
 	$(PADIM) size specs/core.toml --tables $(TABLES) --out build/sizing/core.toml
 	diff -u sizing/core.toml build/sizing/core.toml && echo "sizing: the rebuild equals sizing/core.toml"
+
+# Core predictions against ngspice; every miss must stand in signoff/pending. Run as a module
+# from the project's root, so that a planted fault in this copy's padim is the one that runs.
+verify-check: setup
+	$(PYTHON) -m padim.cli verify sizing/core.toml --tables $(TABLES) --work build/runs/verify --reuse \
+		--report build/verify/core_verify.md --expect signoff/pending
 
 plots: setup
 	$(PADIM) plot --tables $(TABLES) --device nfet_01v8_lvt --width 5 --corners tt27 ss-40 ff125 --out build/plots

@@ -289,8 +289,10 @@ Its findings are entered here as the parts that they guard are built.
      - The core's spec carries the guard band: 60 degrees of phase margin for the 52 degree row
        and 90 dB of gain for the 64 dB row. ``padim verify`` will hold each simulated figure
        against its own row as well.
-     - ``specs/core.toml`` and the first cut in ``sizing/core.toml`` (``doc/core_sizing.md``).
-       The search and the verify table are still to come (``padim:sizing``, ``padim:verify``).
+     - ``specs/core.toml`` and the first cut in ``sizing/core.toml`` (``doc/core_sizing.md``),
+       and the spec column of ``padim verify`` (``doc/core_verify.md``), in which the noise at
+       ss_hot and ff_hot misses its row while it agrees with its prediction within 1.2 %. The
+       search is still to come (``padim:sizing``).
    * - R4
      - The plan asked CI to regenerate 400 verify runs and 6000 Pelgrom samples at about 5 s a
        run, and a sizing rebuild that needs tables at seven corners while CI built three.
@@ -302,8 +304,19 @@ Its findings are entered here as the parts that they guard are built.
      - ``make pelgrom-check`` in ``.ci/run``: 36 runs in 308.6 s on two cores
        (``doc/pelgrom.md``). ``make tables-ci`` builds the tables of all seven corners at the
        finger widths the core uses (1 and 5 um), and ``make sizing-check`` regenerates
-       ``sizing/core.toml`` from them and compares it. The verify runs are still to come
-       (``padim:verify``).
+       ``sizing/core.toml`` from them and compares it. ``padim verify`` takes 18 runs (116 s on
+       two cores), its 200 offset samples in ten decks of 20.
+   * - R5
+     - The total offset sigma cannot show a missing term: leaving the top sources out moves the
+       0.82 mV total by 17 %, inside the 5 % standard error of 200 samples times the band.
+     - moderate
+     - Each group's term is checked alone: 1 mV in series with one gate of the group, in a run
+       without mismatch, moves the input offset by that group's gm/gm1, which the model must give
+       within 5 %.
+     - The ``terms`` run of ``padim verify``: pair 1.000, top sources 0.4920 against 0.4937,
+       mirror mains 0.2977 against 0.3009 (``doc/core_verify.md``). The first model left out the
+       share of the pair's current that the folding node passes, and this check showed it as a 6 %
+       miss of the mirror's term before the model took it in.
    * - R6
      - The linear extraction dID/ID = dbeta/beta - (gm/ID) dVT fails at 0.5 um2, where the pfet
        pair sigma is near 22 mV. It reports a one-signed beta term that the kit does not have and
@@ -321,7 +334,7 @@ Its findings are entered here as the parts that they guard are built.
      - The core model evaluates gm1 at every corner from the node solution, and Cc is chosen so
        that the phase margin holds at the largest gm1 and the GBW at the smallest.
      - ``sizing/core.toml``: gm1 from 63.5 uS (ss_hot) to 95.2 uS (sf_cold), Cc = 8 pF, GBW at
-       least 1.26 MHz and phase margin at least 68 degrees (``doc/core_sizing.md``). The RRL's
+       least 1.26 MHz and phase margin at least 69 degrees (``doc/core_sizing.md``). The RRL's
        range is still to come (``unbuilt:cell:core``).
    * - R8
      - The plan took A_beta of both lvt devices as zero because the cards carry no beta term. The

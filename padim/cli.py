@@ -83,6 +83,26 @@ def size(arguments):
     return 0
 
 
+def verify(arguments):
+    from padim import verify as verifying
+
+    report = verifying.verify(arguments.sizing, arguments.tables, arguments.work, arguments.workers,
+                              arguments.kit, reuse=arguments.reuse, log=lambda line: print(line, flush=True))
+    for line in verifying.printout(report):
+        print(line, flush=True)
+    if arguments.report:
+        print(f"wrote {verifying.write_report(report, arguments.report, arguments.sizing)}", flush=True)
+    if arguments.expect:
+        problems = verifying.against_pending(report, arguments.expect)
+        for problem in problems:
+            print(f"padim verify: {problem}", flush=True)
+        if problems:
+            print(f"padim verify: FAIL: {len(problems)} misses and pending rows disagree", flush=True)
+            return 1
+        print(f"padim verify: PASS: every miss stands in {arguments.expect}", flush=True)
+    return 0
+
+
 def plot(arguments):
     from padim import plot as plotting
 
@@ -129,6 +149,17 @@ def main(argv=None):
     sizing.add_argument("--out", type=Path, help="sizing file (default sizing/NAME.toml)")
     sizing.add_argument("--tables", type=Path, default=Path("build/tables"))
     sizing.set_defaults(run=size)
+
+    check = commands.add_parser("verify", help="simulate a sized op-amp and compare it with its prediction")
+    check.add_argument("sizing", type=Path, help="sizing file, such as sizing/core.toml")
+    check.add_argument("--tables", type=Path, default=Path("build/tables"))
+    check.add_argument("--work", type=Path, default=Path("build/runs/verify"), help="one run folder a deck below this")
+    check.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    check.add_argument("--kit", default="sky130A")
+    check.add_argument("--reuse", action="store_true", help="reuse a finished run whose deck has not changed")
+    check.add_argument("--report", type=Path, help="write the comparison as a Markdown page")
+    check.add_argument("--expect", type=Path, help="fail unless the misses are exactly the padim:verify rows here")
+    check.set_defaults(run=verify)
 
     charts = commands.add_parser("plot", help="draw gm/ID charts from the tables")
     charts.add_argument("--tables", type=Path, default=Path("build/tables"))

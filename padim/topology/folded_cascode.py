@@ -442,18 +442,22 @@ def figures(design, spec, corner, tables, pelgrom):
     m7, m8 = points["M7"], points["M8"]
     gm1 = m1["GM"]
 
-    # Gain
+    # Gain, with the share of the pair's current that the cascode passes from the folding node
     below_p = 1 / (m3["GDS"] + m1["GDS"])
     r_up = (1 + (m4["GM"] + m4["GMB"]) / m4["GDS"]) * below_p + 1 / m4["GDS"]
     r_down = (1 + (m5["GM"] + m5["GMB"]) / m5["GDS"]) / m6["GDS"] + 1 / m5["GDS"]
     r_out1 = r_up * r_down / (r_up + r_down)
-    a1 = gm1 * r_out1
+    cascode = m4["GM"] + m4["GMB"] + m4["GDS"]
+    share = cascode / (cascode + m3["GDS"] + m1["GDS"])
+    a1 = gm1 * share * r_out1
     g_out2 = m7["GDS"] + m8["GDS"] + 1 / spec.rload
     a2 = m7["GM"] / g_out2
     a0 = a1 * a2
 
     # Poles and zeros of the loop
-    c_b = m4["CDD"] + m5["CDD"] + m7["CGG"]
+    # Node B to ground; the second stage's gate-drain capacitance sits beside Cc
+    c_b = m4["CDD"] + m5["CDD"] + m7["CGG"] - abs(m7["CGD"])
+    c_miller = design.cc + abs(m7["CGD"])
     c_folding = m1["CDD"] + m3["CDD"] + m4["CGS"]
     c_mirror = points["M6A"]["CGG"] + points["M6B"]["CGG"] + points["M4A"]["CDD"] + points["M5A"]["CDD"]
     folding_pole = (m4["GM"] + m4["GMB"]) / c_folding
@@ -463,8 +467,8 @@ def figures(design, spec, corner, tables, pelgrom):
     unity = {}
     for load in spec.cload:
         c_out = load + m7["CDD"] + m8["CDD"]
-        dominant = 1 / (r_out1 * (c_b + design.cc * (1 + a2)) + (c_out + design.cc) / g_out2)
-        second = m7["GM"] * design.cc / (c_b * c_out + design.cc * (c_b + c_out))
+        dominant = 1 / (r_out1 * (c_b + c_miller * (1 + a2)) + (c_out + c_miller) / g_out2)
+        second = m7["GM"] * c_miller / (c_b * c_out + c_miller * (c_b + c_out))
         third = 1 / (design.rz * c_b) if design.rz > 0 else math.inf
         poles = [dominant, second, folding_pole, mirror_pole] + ([third] if math.isfinite(third) else [])
         zeros = [2 * mirror_pole]
@@ -476,8 +480,10 @@ def figures(design, spec, corner, tables, pelgrom):
         margins[key] = margin
         unity[key] = frequency
 
-    # Offset, term by term at the corner's temperature
+    # Offset, term by term at the corner's temperature. A top source's current enters the folding
+    # node as the pair's does, but a mirror main's reaches node B whole, so it takes the share.
     temp = kit.corner(spec.table_corner(corner)).temp
+    referral = {"pair": 1.0, "top": 1.0, "mirror": 1 / share}
     terms = {}
     for group in OFFSET_GROUPS:
         name = {"pair": "M1B", "top": "M3B", "mirror": "M6B"}[group]
@@ -485,7 +491,7 @@ def figures(design, spec, corner, tables, pelgrom):
         a_vt, a_beta, rho = pelgrom(device, temp)
         point = points[name]
         sigma = mismatch.vgs_sigma(a_vt, a_beta, rho, point["GM"] / point["ID"], design.sizes[group].area)
-        terms[f"offset_{group}_mv"] = sigma * point["GM"] / gm1 * 1e3
+        terms[f"offset_{group}_mv"] = sigma * point["GM"] / gm1 * referral[group] * 1e3
     offset = math.sqrt(sum(value ** 2 for value in terms.values()))
 
     # Thermal noise of the pair, the top sources and the mirror mains, referred to the input
@@ -493,8 +499,8 @@ def figures(design, spec, corner, tables, pelgrom):
     for group, name in zip(NOISE_GROUPS, ("M1B", "M3B", "M6B")):
         density = thermal_current_noise(biaser, dict((row[0], row[2]) for row in DEVICES)[name],
                                         design.sizes[group], points[name])
-        terms[f"noise_{group}_nv"] = math.sqrt(2 * density) / gm1 * 1e9
-        noise += 2 * density
+        terms[f"noise_{group}_nv"] = math.sqrt(2 * density) / gm1 * referral[group] * 1e9
+        noise += 2 * density * referral[group] ** 2
     noise_nv = math.sqrt(noise) / gm1 * 1e9
 
     # Supply current from VDD, IBIAS included
@@ -511,6 +517,7 @@ def figures(design, spec, corner, tables, pelgrom):
         "supply_ua": supply * 1e6,
         "slack_mv": slack * 1e3,
         "gm1_us": gm1 * 1e6,
+        "folding_share": share,
         "gm2_us": m7["GM"] * 1e6,
         "tail_slack_mv": points["MT"]["SLACK"] * 1e3,
         "systematic_offset_mv": (currents["mirror_out"] - currents["cascodeB"]) / gm1 * 1e3,
@@ -533,7 +540,7 @@ def load_key(load):
 
 
 FIXED_FIGURES = ("dc_gain_db", "a1_db", "a2_db", "gbw_mhz", "offset_mv", "noise_nv", "supply_ua", "slack_mv",
-                 "gm1_us", "gm2_us", "tail_slack_mv", "systematic_offset_mv", "r_up_mohm", "r_down_mohm",
+                 "gm1_us", "folding_share", "gm2_us", "tail_slack_mv", "systematic_offset_mv", "r_up_mohm", "r_down_mohm",
                  "folding_pole_mhz", "mirror_pole_mhz")
 
 

@@ -51,8 +51,14 @@ cut's gm/ID and L of each group:
 
 The model solves the node voltages at each of the seven corners with W fixed, and predicts gain,
 phase margin, GBW, offset sigma, thermal noise, supply current and headroom slack. The circuit, the
-model and the predictions are in `doc/core_sizing.md`. The scipy search and the prediction test
-against ngspice are not built yet (see `signoff/pending`).
+model and the predictions are in `doc/core_sizing.md`. `padim verify` simulates the sized op-amp
+at every corner and compares each prediction with ngspice:
+
+    padim verify sizing/core.toml        # op, loop gain, noise, 200 offset samples and the offset terms
+
+`make verify-check` runs it in CI and fails unless every miss stands in `signoff/pending`. The
+comparison is in `doc/core_verify.md`. The scipy search and the class-AB op-amp are not built yet
+(see `signoff/pending`).
 
 ## Tools you need
 
