@@ -127,7 +127,13 @@ def test_dc_gain_from_looked_up_conductances(run, corner):
     r_up = (1 + (m4["GM"] + m4["GMB"]) / m4["GDS"]) / (m3["GDS"] + values["M1B"]["GDS"]) + 1 / m4["GDS"]
     r_down = (1 + (m5["GM"] + m5["GMB"]) / m5["GDS"]) / m6["GDS"] + 1 / m5["GDS"]
     r_out1 = r_up * r_down / (r_up + r_down)
-    a1_db = 20 * math.log10(gm1 * r_out1)
+
+    # Take the share of the pair's current that the cascode passes at the folding node
+    cascode = m4["GM"] + m4["GMB"] + m4["GDS"]
+    share = cascode / (cascode + m3["GDS"] + values["M1B"]["GDS"])
+    print(f"  {corner}: folding share {share:.4f} by hand, {result.figures['folding_share']:.4f} by the model")
+    assert result.figures["folding_share"] == pytest.approx(share, rel=1e-6)
+    a1_db = 20 * math.log10(gm1 * share * r_out1)
     a2_db = 20 * math.log10(m7["GM"] / (m7["GDS"] + m8["GDS"] + 1 / run.spec.rload))
     print(f"  {corner}: R_up {r_up / 1e6:.2f} MOhm, R_down {r_down / 1e6:.2f} MOhm; "
           f"A1 {a1_db:.3f} dB by hand, {result.figures['a1_db']:.3f} dB by the model; "
@@ -155,7 +161,10 @@ def test_offset_terms_from_pelgrom(run, corner):
         sizes = run.design.sizes[group]
         area = sizes.finger_w * sizes.fingers * sizes.length
         sigma = mismatch.vgs_sigma(a_vt, a_beta, rho, gm / current, area)
-        term = sigma * gm / gm1 * 1e3
+
+        # Refer a mirror main past the folding node's share, which its current does not pass
+        referral = 1 / result.figures["folding_share"] if group == "mirror" else 1.0
+        term = sigma * gm / gm1 * referral * 1e3
         squares += term ** 2
         model_term = result.terms[f"offset_{group}_mv"]
         print(f"  {corner} {group:6} {name}: A_VT {a_vt:.3f} mV um at {temp} C, gm/ID {gm / current:.2f}, "
