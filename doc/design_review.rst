@@ -304,7 +304,7 @@ Its findings are entered here as the parts that they guard are built.
      - ``make pelgrom-check`` in ``.ci/run``: 36 runs in 308.6 s on two cores
        (``doc/pelgrom.md``). ``make tables-ci`` builds the tables of all seven corners at the
        finger widths the core uses (1 and 5 um), and ``make sizing-check`` regenerates
-       ``sizing/core.toml`` from them and compares it. ``padim verify`` takes 18 runs (116 s on
+       ``sizing/core.toml`` from them and compares it. ``padim verify`` takes 18 runs (122 s on
        two cores), its 200 offset samples in ten decks of 20.
    * - R5
      - The total offset sigma cannot show a missing term: leaving the top sources out moves the
@@ -334,7 +334,7 @@ Its findings are entered here as the parts that they guard are built.
      - The core model evaluates gm1 at every corner from the node solution, and Cc is chosen so
        that the phase margin holds at the largest gm1 and the GBW at the smallest.
      - ``sizing/core.toml``: gm1 from 63.5 uS (ss_hot) to 95.2 uS (sf_cold), Cc = 8 pF, GBW at
-       least 1.26 MHz and phase margin at least 69 degrees (``doc/core_sizing.md``). The RRL's
+       least 1.26 MHz and phase margin at least 66.8 degrees predicted, 63.8 degrees simulated (``doc/core_sizing.md``). The RRL's
        range is still to come (``unbuilt:cell:core``).
    * - R8
      - The plan took A_beta of both lvt devices as zero because the cards carry no beta term. The

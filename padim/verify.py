@@ -84,6 +84,12 @@ def corner_deck(model, spec, corner, kit_name="sky130A"):
              f"ibias vdd ibias {spec.ibias:g}",
              f"vcm inp 0 dc {spec.common_mode:g} ac 0",
              "x1 inp inn out ibias vdd 0 core",
+             "* Load OUT with the INN of a replica, as the follower's own INN loads it; the break",
+             "* through the inductor and capacitor drives INN from a source and leaves OUT without it",
+             f"vreplica vdd_replica 0 {spec.supply:g}",
+             f"ireplica vdd_replica ireplica {spec.ibias:g}",
+             "x2 inp out replica ireplica vdd_replica 0 core",
+             f"rreplica replica half {spec.rload:g}",
              f"rload out half {spec.rload:g}",
              f"vhalf half 0 {spec.supply / 2:g}",
              f"cload out 0 {loads[0]:g}",
@@ -251,6 +257,12 @@ def loop_figures(frequency, loop):
     loop = np.asarray(loop, dtype=complex)
     if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
         raise VerifyError("a loop gain needs at least three points of rising frequency")
+    if not frequency[0] <= GBW_PROBE <= frequency[-1]:
+        raise VerifyError(f"the loop gain covers {frequency[0]:g} to {frequency[-1]:g} Hz, which leaves out the "
+                          f"{GBW_PROBE:g} Hz where the gain-bandwidth product is read")
+    if loop[0].real <= 0:
+        raise VerifyError(f"the loop gain at {frequency[0]:g} Hz has a phase of {math.degrees(cmath.phase(loop[0])):.1f} "
+                          "degrees, so the feedback is not negative there")
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]

@@ -465,8 +465,10 @@ def figures(design, spec, corner, tables, pelgrom):
     zero_resistance = 1 / m7["GM"] - design.rz
     margins = {}
     unity = {}
+    # The follower's INN loads OUT: the gate of M1A, whose source follows half the input
+    c_input = points["M1A"]["CGG"] - points["M1A"]["CGS"] / 2
     for load in spec.cload:
-        c_out = load + m7["CDD"] + m8["CDD"]
+        c_out = load + m7["CDD"] + m8["CDD"] + c_input
         dominant = 1 / (r_out1 * (c_b + c_miller * (1 + a2)) + (c_out + c_miller) / g_out2)
         second = m7["GM"] * c_miller / (c_b * c_out + c_miller * (c_b + c_out))
         third = 1 / (design.rz * c_b) if design.rz > 0 else math.inf

@@ -45,7 +45,7 @@ or whose |VDS| falls below VDSAT, ends the corner with a message that names it.
 |---|---|
 | DC gain | gm1 s Rout1 gm7 / (gds7 + gds8 + 1/rload), Rout1 the cascode mirror's output resistance in parallel with the PMOS cascode's over gds3 + gds1, and s the share of the pair's current that the cascode takes at the folding node, (gm4 + gmb4 + gds4) / (gm4 + gmb4 + gds4 + gds3 + gds1) |
 | GBW | gm1 / (2 pi Cc) |
-| Phase margin | crossover of the loop gain with the dominant and second-stage poles, the pole of Rz, the folding-node pole, the mirror pole with its zero at twice its frequency, and the nulling zero |
+| Phase margin | crossover of the loop gain with the dominant and second-stage poles, the pole of Rz, the folding-node pole, the mirror pole with its zero at twice its frequency, and the nulling zero; the output carries the load, the gate of M1A (its CGG less half its CGS, because its source follows half the input) and the second stage's drains |
 | Offset sigma | pair, top sources and mirror mains, each from the Pelgrom fit at the corner's temperature and the group's gm/ID, referred by gm/gm1; the mirror mains by gm/(s gm1), because their current reaches node B without passing the folding node |
 | Thermal noise | the same three pairs of devices, each density per ampere read at the same gm/ID on the tables' noise grid, referred as the offset is |
 | Supply current | both top sources, the second-stage load, the three bias branches and IBIAS |
@@ -83,13 +83,13 @@ met at every corner except the thermal noise at the two hot corners.
 
 | Corner | DC gain (dB) | A1 (dB) | PM 0.5 pF (deg) | PM 3 pF (deg) | GBW (MHz) | Offset sigma (mV) | Noise (nV/rtHz) | Supply (uA) | Slack (mV) | gm1 (uS) | Tail slack (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 105.6 | 76.4 | 93.7 | 76.8 | 1.59 | 0.689 | 29.5 | 13.9 | 73 | 79.9 | 152 |
-| ss_cold | 106.3 | 76.5 | 100.7 | 82.0 | 1.85 | 0.683 | 23.3 | 13.3 | 70 | 93.1 | 93 |
-| ss_hot | 104.3 | 76.2 | 83.9 | 69.1 | 1.26 | 0.709 | 39.9 | 14.1 | 88 | 63.5 | 191 |
-| ff_cold | 105.8 | 75.7 | 102.1 | 83.3 | 1.89 | 0.675 | 23.0 | 13.8 | 61 | 95.1 | 130 |
-| ff_hot | 103.4 | 75.1 | 85.1 | 70.4 | 1.28 | 0.704 | 39.5 | 14.4 | 76 | 64.3 | 228 |
-| sf_cold | 106.4 | 76.6 | 100.6 | 81.7 | 1.90 | 0.673 | 22.8 | 13.3 | 69 | 95.2 | 137 |
-| fs_cold | 105.6 | 75.5 | 102.2 | 83.6 | 1.84 | 0.686 | 23.5 | 13.8 | 63 | 92.8 | 85 |
+| tt | 105.6 | 76.4 | 89.8 | 74.2 | 1.59 | 0.689 | 29.5 | 13.9 | 73 | 79.9 | 152 |
+| ss_cold | 106.3 | 76.5 | 96.0 | 79.2 | 1.85 | 0.683 | 23.3 | 13.3 | 70 | 93.1 | 93 |
+| ss_hot | 104.3 | 76.2 | 80.7 | 66.8 | 1.26 | 0.709 | 39.9 | 14.1 | 88 | 63.5 | 191 |
+| ff_cold | 105.8 | 75.7 | 97.3 | 80.5 | 1.89 | 0.675 | 23.0 | 13.8 | 61 | 95.1 | 130 |
+| ff_hot | 103.4 | 75.1 | 82.0 | 68.1 | 1.28 | 0.704 | 39.5 | 14.4 | 76 | 64.3 | 228 |
+| sf_cold | 106.4 | 76.6 | 95.8 | 78.8 | 1.90 | 0.673 | 22.8 | 13.3 | 69 | 95.2 | 137 |
+| fs_cold | 105.6 | 75.5 | 97.5 | 80.8 | 1.84 | 0.686 | 23.5 | 13.8 | 63 | 92.8 | 85 |
 | Row | at least 90 | at least 70 | at least 60 | at least 60 | at least 1 | at most 0.8 | at most 31.8 | at most 16 | at least 50 | | |
 
 The noise row misses at ss_hot (39.9 nV/rtHz) and ff_hot (39.5 nV/rtHz) and stands in
@@ -100,7 +100,7 @@ the drawn pair and the supply budget, so the first cut does not meet the row at 
 architecture expects this stretch miss at ff_hot.
 
 gm1 spreads from 63.5 uS (ss_hot) to 95.2 uS (sf_cold). Cc = 8 pF gives at least 1.26 MHz of GBW
-at the smallest gm1, and the phase margin stays at least 69 degrees.
+at the smallest gm1, and the predicted phase margin stays at least 66.8 degrees (ss_hot, 3 pF).
 
 ## Predictions against ngspice
 
@@ -109,7 +109,7 @@ a 1 uA IBIAS source from VDD, Cc and Rz as ideal elements) and simulates it with
 
 | Run | Deck | Figures |
 |---|---|---|
-| `corner_*` | `op`, then the loop closed at DC through 1 GH from OUT to INN and driven at INN through 1 F, an AC run at each load, and `.noise` | supply current, VDS - VDSAT of every device, gm1, DC gain and first-stage gain at 0.01 Hz, gain-bandwidth as the loop gain times frequency at 20 kHz, unity-gain frequency and phase margin, input noise at 50 kHz |
+| `corner_*` | `op`, then the loop closed at DC through 1 GH from OUT to INN and driven at INN through 1 F, with the INN of a replica op-amp (on its own supply) on OUT in place of the INN that the source now drives, an AC run at each load, and `.noise` | supply current, VDS - VDSAT of every device, gm1, DC gain and first-stage gain at 0.01 Hz, gain-bandwidth as the loop gain times frequency at 20 kHz, unity-gain frequency and phase margin, input noise at 50 kHz |
 | `samples_*` | 200 unity-gain followers at tt with the kit's mismatch, 20 to a deck, each its own instance with its own IBIAS source | offset sigma |
 | `terms` | four followers without mismatch, three of them with 1 mV in series with the gate of M1B, M3B or M6B | each group's offset term alone |
 
@@ -117,7 +117,7 @@ The 200 samples are spread over ten decks of 20, each with its own fixed seed, b
 set-up time grows with the square of the number of instances and one deck of 4000 devices would
 take about nine minutes. Every prediction is made again from the sizes with the current code and
 tables, not read from the sizing file. `doc/core_verify.md` is the comparison of
-`padim verify sizing/core.toml --report doc/core_verify.md` on 2026-12-20 (116 s on two cores with
+`padim verify sizing/core.toml --report doc/core_verify.md` on 2026-12-20 (122 s on two cores with
 `taskset -c 2,3 ... --workers 2`).
 
 All 78 predictions lie within 25 % and 65 within 10 %. The offset sigma over 200 samples is
@@ -127,9 +127,11 @@ simulated gain-bandwidth product is 0.90 of gm1 / (2 pi Cc) at every corner, bec
 node passes 93 % of the pair's current to the cascode and the second stage holds node B at
 A2 / (1 + A2) of an ideal integrator; `padim verify` prints that hand value from the op run, and it
 lies within 0.5 % of the simulation. The GBW row is defined as gm1 / (2 pi Cc), so the model
-keeps that figure and the 10 % stands in the table. The unity-gain frequency at the cold corners
-lies 16 % to 19 % above the model's, where the nulling zero falls near the crossover; the phase
-margin there still agrees within 4 %.
+keeps that figure and the 10 % stands in the table. The model's phase margin lies 2 to 5 degrees
+above the simulation (the least simulated margin is 63.8 degrees at ss_hot with 3 pF), and the
+unity-gain frequency at the cold corners lies 13 % to 19 % above the model's, where the nulling
+zero falls near the crossover. The tests check the loop break against voltage and current
+injection together, which agree with it within 0.1 degree.
 
 Each miss of the band or of a spec row stands in `signoff/pending` as a `padim:verify:core:` row,
 and `make verify-check` fails where a miss has no row or a row has no miss. Only the thermal noise
