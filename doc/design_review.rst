@@ -334,7 +334,7 @@ Its findings are entered here as the parts that they guard are built.
      - The core model evaluates gm1 at every corner from the node solution, and Cc is chosen so
        that the phase margin holds at the largest gm1 and the GBW at the smallest.
      - ``sizing/core.toml``: gm1 from 63.5 uS (ss_hot) to 95.2 uS (sf_cold), Cc = 8 pF, GBW at
-       least 1.26 MHz and phase margin at least 66.8 degrees predicted, 63.8 degrees simulated (``doc/core_sizing.md``). The RRL's
+       least 1.14 MHz and phase margin at least 66.8 degrees predicted, 63.8 degrees simulated (``doc/core_sizing.md``). The RRL's
        range is still to come (``unbuilt:cell:core``).
    * - R8
      - The plan took A_beta of both lvt devices as zero because the cards carry no beta term. The

@@ -102,10 +102,19 @@ def test_gbw_from_looked_up_gm1(run, corner):
     result = run.results[corner]
     assert result.failure is None, result.failure
     gm1 = looked_up(run, corner, "M1B", "GM")
-    hand = gm1 / (2 * math.pi * run.design.cc) / 1e6
-    print(f"  {corner}: gm1 {gm1 * 1e6:.3f} uS, Cc {run.design.cc * 1e12:g} pF, "
-          f"GBW {hand:.5f} MHz by hand, {result.figures['gbw_mhz']:.5f} MHz by the model")
+    ideal = gm1 / (2 * math.pi * run.design.cc) / 1e6
+
+    # Take the folding node's share and the second stage's A2 / (1 + A2) from direct lookups
+    gm4, gmb4, gds4 = (looked_up(run, corner, "M4B", quantity) for quantity in ("GM", "GMB", "GDS"))
+    gds1, gds3 = looked_up(run, corner, "M1B", "GDS"), looked_up(run, corner, "M3B", "GDS")
+    share = (gm4 + gmb4 + gds4) / (gm4 + gmb4 + gds4 + gds3 + gds1)
+    a2 = looked_up(run, corner, "M7", "GM") / (looked_up(run, corner, "M7", "GDS") + looked_up(run, corner, "M8", "GDS")
+                                               + 1 / run.spec.rload)
+    hand = ideal * share * a2 / (1 + a2)
+    print(f"  {corner}: gm1 {gm1 * 1e6:.3f} uS, Cc {run.design.cc * 1e12:g} pF, gm1 / (2 pi Cc) {ideal:.5f} MHz, "
+          f"share {share:.4f}, A2 {a2:.2f}: GBW {hand:.5f} MHz by hand, {result.figures['gbw_mhz']:.5f} MHz by the model")
     assert result.figures["gm1_us"] == pytest.approx(gm1 * 1e6, rel=1e-6)
+    assert result.figures["gm1_cc_mhz"] == pytest.approx(ideal, rel=1e-6)
     assert result.figures["gbw_mhz"] == pytest.approx(hand, rel=1e-6)
 
 

@@ -513,7 +513,8 @@ def figures(design, spec, corner, tables, pelgrom):
         "dc_gain_db": 20 * math.log10(a0),
         "a1_db": 20 * math.log10(a1),
         "a2_db": 20 * math.log10(a2),
-        "gbw_mhz": gm1 / (2 * math.pi * design.cc) / 1e6,
+        "gbw_mhz": gm1 * share / (2 * math.pi * design.cc) * a2 / (1 + a2) / 1e6,
+        "gm1_cc_mhz": gm1 / (2 * math.pi * design.cc) / 1e6,
         "offset_mv": offset,
         "noise_nv": noise_nv,
         "supply_ua": supply * 1e6,
@@ -542,7 +543,7 @@ def load_key(load):
 
 
 FIXED_FIGURES = ("dc_gain_db", "a1_db", "a2_db", "gbw_mhz", "offset_mv", "noise_nv", "supply_ua", "slack_mv",
-                 "gm1_us", "folding_share", "gm2_us", "tail_slack_mv", "systematic_offset_mv", "r_up_mohm", "r_down_mohm",
+                 "gm1_cc_mhz", "gm1_us", "folding_share", "gm2_us", "tail_slack_mv", "systematic_offset_mv", "r_up_mohm", "r_down_mohm",
                  "folding_pole_mhz", "mirror_pole_mhz")
 
 

@@ -44,7 +44,7 @@ or whose |VDS| falls below VDSAT, ends the corner with a message that names it.
 | Figure | Model |
 |---|---|
 | DC gain | gm1 s Rout1 gm7 / (gds7 + gds8 + 1/rload), Rout1 the cascode mirror's output resistance in parallel with the PMOS cascode's over gds3 + gds1, and s the share of the pair's current that the cascode takes at the folding node, (gm4 + gmb4 + gds4) / (gm4 + gmb4 + gds4 + gds3 + gds1) |
-| GBW | gm1 / (2 pi Cc) |
+| GBW | gm1 s / (2 pi Cc) A2 / (1 + A2): the pair's current that reaches node B into the Miller integrator of the second stage; gm1 / (2 pi Cc) is printed beside it as gm1_cc_mhz |
 | Phase margin | crossover of the loop gain with the dominant and second-stage poles, the pole of Rz, the folding-node pole, the mirror pole with its zero at twice its frequency, and the nulling zero; the output carries the load, the gate of M1A (its CGG less half its CGS, because its source follows half the input) and the second stage's drains |
 | Offset sigma | pair, top sources and mirror mains, each from the Pelgrom fit at the corner's temperature and the group's gm/ID, referred by gm/gm1; the mirror mains by gm/(s gm1), because their current reaches node B without passing the folding node |
 | Thermal noise | the same three pairs of devices, each density per ampere read at the same gm/ID on the tables' noise grid, referred as the offset is |
@@ -83,13 +83,13 @@ met at every corner except the thermal noise at the two hot corners.
 
 | Corner | DC gain (dB) | A1 (dB) | PM 0.5 pF (deg) | PM 3 pF (deg) | GBW (MHz) | Offset sigma (mV) | Noise (nV/rtHz) | Supply (uA) | Slack (mV) | gm1 (uS) | Tail slack (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 105.6 | 76.4 | 89.8 | 74.2 | 1.59 | 0.689 | 29.5 | 13.9 | 73 | 79.9 | 152 |
-| ss_cold | 106.3 | 76.5 | 96.0 | 79.2 | 1.85 | 0.683 | 23.3 | 13.3 | 70 | 93.1 | 93 |
-| ss_hot | 104.3 | 76.2 | 80.7 | 66.8 | 1.26 | 0.709 | 39.9 | 14.1 | 88 | 63.5 | 191 |
-| ff_cold | 105.8 | 75.7 | 97.3 | 80.5 | 1.89 | 0.675 | 23.0 | 13.8 | 61 | 95.1 | 130 |
-| ff_hot | 103.4 | 75.1 | 82.0 | 68.1 | 1.28 | 0.704 | 39.5 | 14.4 | 76 | 64.3 | 228 |
-| sf_cold | 106.4 | 76.6 | 95.8 | 78.8 | 1.90 | 0.673 | 22.8 | 13.3 | 69 | 95.2 | 137 |
-| fs_cold | 105.6 | 75.5 | 97.5 | 80.8 | 1.84 | 0.686 | 23.5 | 13.8 | 63 | 92.8 | 85 |
+| tt | 105.6 | 76.4 | 89.8 | 74.2 | 1.43 | 0.689 | 29.5 | 13.9 | 73 | 79.9 | 152 |
+| ss_cold | 106.3 | 76.5 | 96.0 | 79.2 | 1.67 | 0.683 | 23.3 | 13.3 | 70 | 93.1 | 93 |
+| ss_hot | 104.3 | 76.2 | 80.7 | 66.8 | 1.14 | 0.709 | 39.9 | 14.1 | 88 | 63.5 | 191 |
+| ff_cold | 105.8 | 75.7 | 97.3 | 80.5 | 1.71 | 0.675 | 23.0 | 13.8 | 61 | 95.1 | 130 |
+| ff_hot | 103.4 | 75.1 | 82.0 | 68.1 | 1.15 | 0.704 | 39.5 | 14.4 | 76 | 64.3 | 228 |
+| sf_cold | 106.4 | 76.6 | 95.8 | 78.8 | 1.70 | 0.673 | 22.8 | 13.3 | 69 | 95.2 | 137 |
+| fs_cold | 105.6 | 75.5 | 97.5 | 80.8 | 1.67 | 0.686 | 23.5 | 13.8 | 63 | 92.8 | 85 |
 | Row | at least 90 | at least 70 | at least 60 | at least 60 | at least 1 | at most 0.8 | at most 31.8 | at most 16 | at least 50 | | |
 
 The noise row misses at ss_hot (39.9 nV/rtHz) and ff_hot (39.5 nV/rtHz) and stands in
@@ -99,7 +99,7 @@ the top sources and mirror mains add about 18 and 20 nV/rtHz. The pair's current
 the drawn pair and the supply budget, so the first cut does not meet the row at 125 C. The
 architecture expects this stretch miss at ff_hot.
 
-gm1 spreads from 63.5 uS (ss_hot) to 95.2 uS (sf_cold). Cc = 8 pF gives at least 1.26 MHz of GBW
+gm1 spreads from 63.5 uS (ss_hot) to 95.2 uS (sf_cold). Cc = 8 pF gives at least 1.14 MHz of GBW
 at the smallest gm1, and the predicted phase margin stays at least 66.8 degrees (ss_hot, 3 pF).
 
 ## Predictions against ngspice
@@ -120,17 +120,16 @@ tables, not read from the sizing file. `doc/core_verify.md` is the comparison of
 `padim verify sizing/core.toml --report doc/core_verify.md` on 2026-12-20 (122 s on two cores with
 `taskset -c 2,3 ... --workers 2`).
 
-All 78 predictions lie within 25 % and 65 within 10 %. The offset sigma over 200 samples is
-0.704 mV against 0.676 mV predicted, and each group's term alone lies within 1.1 % of gm/gm1
+All 78 predictions lie within 25 % and 70 within 10 %. The offset sigma over 200 samples is
+0.704 mV against 0.689 mV predicted, and each group's term alone lies within 1.1 % of gm/gm1
 (pair 1.000, top sources 0.4920 against 0.4937, mirror mains 0.2977 against 0.3009). The
 simulated gain-bandwidth product is 0.90 of gm1 / (2 pi Cc) at every corner, because the folding
 node passes 93 % of the pair's current to the cascode and the second stage holds node B at
-A2 / (1 + A2) of an ideal integrator; `padim verify` prints that hand value from the op run, and it
-lies within 0.5 % of the simulation. The GBW row is defined as gm1 / (2 pi Cc), so the model
-keeps that figure and the 10 % stands in the table. The model's phase margin lies 2 to 5 degrees
-above the simulation (the least simulated margin is 63.8 degrees at ss_hot with 3 pF), and the
-unity-gain frequency at the cold corners lies 13 % to 19 % above the model's, where the nulling
-zero falls near the crossover. The tests check the loop break against voltage and current
+A2 / (1 + A2) of an ideal integrator. The model takes both terms, and its GBW lies within 0.4 % of
+the simulation; `padim verify` also prints the same value from the op run's gm and gds. The
+model's phase margin lies 2 to 5 degrees above the simulation (the least simulated margin is
+63.8 degrees at ss_hot with 3 pF), and the unity-gain frequency at the cold corners lies 13 % to
+19 % above the model's, where the nulling zero falls near the crossover. The tests check the loop break against voltage and current
 injection together, which agree with it within 0.1 degree.
 
 Each miss of the band or of a spec row stands in `signoff/pending` as a `padim:verify:core:` row,
