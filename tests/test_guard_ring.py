@@ -1,23 +1,16 @@
 # Guard ring check tests
 
 import random
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from helpers import run
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "guard_ring.py"
 GENERATOR = ROOT / "tests" / "cases" / "guard_ring_cases.py"
-
-
-def run(command):
-    print("running: " + " ".join(str(part) for part in command), flush=True)
-    result = subprocess.run([str(part) for part in command], capture_output=True, text=True, timeout=300)
-    print(result.stdout, end="")
-    print(result.stderr, end="", file=sys.stderr)
-    return result
 
 
 def run_check(gds, cell="input_pair", net="VSS"):

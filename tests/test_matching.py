@@ -1,11 +1,12 @@
 # Matching check tests
 
 import random
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from helpers import run
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "matching.py"
@@ -32,14 +33,6 @@ PAIR_Y = (GATE_W / 2 + ROW_PITCH + GATE_W / 2) / 2
 # Array geometry, in um
 UNIT_PITCH = 2.0
 UNIT_W = 0.7
-
-
-def run(command):
-    print("running: " + " ".join(str(part) for part in command), flush=True)
-    result = subprocess.run([str(part) for part in command], capture_output=True, text=True, timeout=300)
-    print(result.stdout, end="")
-    print(result.stderr, end="", file=sys.stderr)
-    return result
 
 
 def run_check(check, gds, options=None):

@@ -10,6 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from helpers import refused
 from ngspice import ROOT
 from padim import kit, mismatch, size
 from padim import spec as specs
@@ -31,17 +32,6 @@ CHARGE = 1.602176634e-19
 
 def quiet(line):
     pass
-
-
-def refused(error_type, call, *words):
-    """Run a call that must be refused and check that its message names every word"""
-    with pytest.raises(error_type) as caught:
-        call()
-    message = str(caught.value)
-    print(f"  {type(caught.value).__name__}: {message}")
-    for word in words:
-        assert word in message, f"{word!r} is not in the message"
-    return message
 
 
 def device_row(name):

@@ -8,23 +8,13 @@ import sys
 import numpy as np
 import pytest
 
+from helpers import refused
 from ngspice import ROOT
 from padim import kit
 from padim.kit import KitError
 from padim.table import Table, TableError, TableSet, open_table
 
 NFET_TABLE = "nfet_01v8_lvt_tt27_w5.npz"
-
-
-def refused(error_type, call, *words):
-    """Run a call that must be refused and check that its message names every word"""
-    with pytest.raises(error_type) as caught:
-        call()
-    message = str(caught.value)
-    print(f"  {type(caught.value).__name__}: {message}")
-    for word in words:
-        assert word in message, f"{word!r} is not in the message"
-    return message
 
 
 def table_fields(folder):

@@ -9,6 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from helpers import refused
 from ngspice import ROOT
 from padim import kit, size
 from padim import spec as specs
@@ -27,17 +28,6 @@ CORNER = "tt"
 GRID = np.logspace(-2, 9, 11 * 40 + 1)
 
 SOURCE_RESISTANCE = 100e3
-
-
-def refused(error_type, call, *words):
-    """Run a call that must be refused and check that its message names every word"""
-    with pytest.raises(error_type) as caught:
-        call()
-    message = str(caught.value)
-    print(f"  {type(caught.value).__name__}: {message}")
-    for word in words:
-        assert word in message, f"{word!r} is not in the message"
-    return message
 
 
 def replaced(text, old, new):
