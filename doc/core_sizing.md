@@ -140,4 +140,14 @@ at ss_hot and ff_hot misses, against its row and not against its prediction.
 
 One evaluation at seven corners takes 0.41 s once the tables are open. The whole command takes
 about 19 s, most of it to read the 24 tables that the core uses (about 14 s). These times are from
-one run on this machine with other work running; `.ci/run` prints the step times on two cores.
+one run on this machine with other work running.
+
+A fresh clone of main at commit a4216c6 ran `.ci/run` in 2199 s on two cores
+(`env HOME= taskset -c 6,7 bash .ci/run`). The steps that the sizing tool adds took:
+
+| Step | Time on two cores | What it runs |
+|---|---|---|
+| test | 951 s | `make tables-ci` (28 tables: seven corners, both devices, 1 and 5 um) and every test |
+| pelgrom | 293 s | `make pelgrom-check`: 36 runs and the comparison with `sizing/pelgrom.toml` |
+| sizing | 19 s | `make sizing-check`: `padim size specs/core.toml` and the comparison with `sizing/core.toml` |
+| verify | 128 s | `make verify-check`: 18 runs and the comparison with `signoff/pending` |

@@ -51,7 +51,8 @@ of dVT and dbeta/beta over all sizes, each sample scaled by sqrt(W L).
 The table is from `padim pelgrom --workers 6 --plot build/plots/pelgrom.png` on 2026-12-20:
 36 ngspice runs (6 nominal, 30 of 400 instances) in 106.5 s on six workers. The same runs took
 308.6 s on two cores (`taskset -c 0,1 padim pelgrom --workers 2`, with an earlier weighting of the
-fit that changes no run). A_VT and A_beta are for a pair, so sigma(dVT) = A_VT / sqrt(W L). The card
+fit that changes no run). In `.ci/run` on a fresh clone, `make pelgrom-check` took 264 s and 293 s
+on two cores in two runs. A_VT and A_beta are for a pair, so sigma(dVT) = A_VT / sqrt(W L). The card
 value is sqrt(2) times `sw_mm_vth0` of the device, read from the kit's `models_global.spice`.
 
 | Device | Temperature | A_VT (mV um), 95 % interval | Card A_VT (mV um) | A_beta (% um), 95 % interval | rho |
