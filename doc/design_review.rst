@@ -282,17 +282,34 @@ Its findings are entered here as the parts that they guard are built.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - R2
+     - A bound on gm/ID by the range of every corner caps the input pair at about 21, the hot
+       corners' most. That moves the pair about 3.5 times up in density, takes about 44 mV of the
+       tail's headroom at fs -40 C and raises the pair's noise by about 19 %.
+     - serious
+     - Each search variable of a device group is its current density at the sizing corner,
+       bounded by the ID/W range that every corner's table reaches between a |VGS| of 0.05 and
+       1.1 V; its gm/ID at each corner follows from the lookup. The pair stays as drawn at its
+       budgeted 3 uA.
+     - ``tests/test_search.py::test_budgeted_pair_within_every_corners_density``: the budgeted
+       density of the pair lies inside every corner's range while its gm/ID at tt exceeds the
+       most that ss 125 C and ff 125 C reach, and the committed ``sizing/core.toml`` holds the
+       pair at 48 fingers and 3 uA (values printed by the test in the CI log).
    * - R3
      - A sizing that minimises current lands on its constraints, and a 25 % prediction band then
        accepts a phase margin of 39 to 42 degrees for a 52 degree prediction.
      - serious
      - The core's spec carries the guard band: 60 degrees of phase margin for the 52 degree row
-       and 90 dB of gain for the 64 dB row. ``padim verify`` will hold each simulated figure
+       and 90 dB of gain for the 64 dB row, and the search holds every row that the first cut
+       meets as a hard constraint at every corner. ``padim verify`` holds each simulated figure
        against its own row as well.
-     - ``specs/core.toml`` and the first cut in ``sizing/core.toml`` (``doc/core_sizing.md``),
-       and the spec column of ``padim verify`` (``doc/core_verify.md``), in which the noise at
-       ss_hot and ff_hot misses its row while it agrees with its prediction within 1.2 %. The
-       search is still to come (``padim:sizing``).
+     - The searched ``sizing/core.toml`` lands on its 60 degree margin (60.4 degrees predicted at
+       ff -40 C with 0.5 pF) and ngspice reads 66.8 degrees there; every simulated row but the
+       noise at ss_hot and ff_hot is met (``doc/core_verify.md``, from
+       ``padim verify sizing/core.toml`` on 2026-12-20). A spec just past a floor is reported
+       with its row and corner (``tests/test_search.py::test_row_past_a_floor_is_named``), and
+       a planted verify case past its row is in
+       ``tests/test_verify.py::test_misses_at_the_band_edges``.
    * - R4
      - The plan asked CI to regenerate 400 verify runs and 6000 Pelgrom samples at about 5 s a
        run, and a sizing rebuild that needs tables at seven corners while CI built three.

@@ -75,11 +75,8 @@ def size(arguments):
     from padim import size as sizing
 
     command = "padim size " + " ".join(shlex.quote(str(word)) for word in [arguments.spec])
-    _, _, _, misses = sizing.size(arguments.spec, arguments.out, arguments.tables, command,
-                                  log=lambda line: print(line, flush=True))
-    if misses:
-        print(f"padim size: {len(misses)} rows missed: "
-              + ", ".join(f"{miss.row.figure} at {miss.worst}" for miss in misses), flush=True)
+    sizing.size(arguments.spec, arguments.out, arguments.tables, command, log=lambda line: print(line, flush=True),
+                workers=arguments.workers)
     return 0
 
 
@@ -148,6 +145,8 @@ def main(argv=None):
     sizing.add_argument("spec", type=Path, help="spec file, such as specs/core.toml")
     sizing.add_argument("--out", type=Path, help="sizing file (default sizing/NAME.toml)")
     sizing.add_argument("--tables", type=Path, default=Path("build/tables"))
+    sizing.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="processes that share the search's gradients; the sizing does not depend on it")
     sizing.set_defaults(run=size)
 
     check = commands.add_parser("verify", help="simulate a sized op-amp and compare it with its prediction")

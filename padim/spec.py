@@ -15,6 +15,10 @@ DESIGN_KEYS = {"topology", "name", "supply", "common_mode", "ibias", "rload", "c
                "sizing_corner", "corners", "pelgrom", "kit"}
 ROW_KEYS = {"figure", "min", "max", "unit", "about"}
 
+# The search's iteration limit (0 keeps the first cut) and the weight of a row's shortfall against
+# the supply current, both relative to their start values
+SEARCH_DEFAULTS = {"iterations": 60, "penalty": 10.0}
+
 
 class SpecError(ValueError):
     pass
@@ -85,6 +89,7 @@ class Spec:
     kit: str
     rows: list
     start: dict = field(default_factory=dict)
+    search: dict = field(default_factory=dict)
 
     def table_corner(self, corner):
         return CORNERS[corner]
@@ -108,10 +113,10 @@ def load(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"cannot read spec file {path}: {error}") from None
 
-    unknown = set(data) - {"design", "row", "start"}
+    unknown = set(data) - {"design", "row", "start", "search"}
     if unknown:
         raise SpecError(f"{path}: unknown tables {', '.join(sorted(unknown))}; a spec holds [design], "
-                        "[[row]] and [start]")
+                        "[[row]], [start] and [search]")
     design = data.get("design")
     if not isinstance(design, dict):
         raise SpecError(f"{path} has no [design] table")
@@ -169,8 +174,21 @@ def load(path):
     start = data.get("start", {})
     if not isinstance(start, dict):
         raise SpecError(f"{path}: [start] is not a table")
+    search = data.get("search", {})
+    if not isinstance(search, dict):
+        raise SpecError(f"{path}: [search] is not a table")
+    unknown = set(search) - set(SEARCH_DEFAULTS)
+    if unknown:
+        raise SpecError(f"{path}: [search] has unknown keys {', '.join(sorted(unknown))}; it takes "
+                        f"{', '.join(SEARCH_DEFAULTS)}")
+    search = dict(SEARCH_DEFAULTS, **search)
+    if isinstance(search["iterations"], bool) or not isinstance(search["iterations"], int) \
+            or search["iterations"] < 0:
+        raise SpecError(f"{path}: [search] iterations must be a whole number of at least 0, "
+                        f"not {search['iterations']!r}")
+    number(path, "[search] ", "penalty", search["penalty"])
     return Spec(path, str(design["topology"]), str(design["name"]), supply, common_mode,
                 number(path, "[design] ", "ibias", design["ibias"]),
                 number(path, "[design] ", "rload", design["rload"]), loads,
                 number(path, "[design] ", "fchop", design["fchop"]), design["sizing_corner"],
-                list(corners), Path(design["pelgrom"]), str(design["kit"]), rows, start)
+                list(corners), Path(design["pelgrom"]), str(design["kit"]), rows, start, search)

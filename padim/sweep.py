@@ -28,8 +28,13 @@ NOISE_VDS = 0.6
 NOISE_TOP = 1e10   # Hz; the spectra run from 1 Hz to here, a point a decade
 
 # Quantities that ngspice gives for each bias point, and how the table names them
+# The intrinsic charge derivatives dQi/dVj of gate, drain and source against gate, drain and source
+# with the bulk held, as ngspice gives them (off the diagonal mostly negative), the gate-drain and
+# gate-source overlap capacitances, which those derivatives leave out, and the junction capacitances
 DEVICE_PARAMETERS = {"gm": "GM", "gds": "GDS", "gmbs": "GMB", "vth": "VTH", "vdsat": "VDSAT",
-                     "cgg": "CGG", "cgs": "CGS", "cgd": "CGD", "cdd": "CDD"}
+                     "cgg": "CGG", "cgs": "CGS", "cgd": "CGD", "cdd": "CDD",
+                     "cdg": "CDG", "cds": "CDS", "csg": "CSG", "csd": "CSD", "css": "CSS",
+                     "cgdo": "CGDO", "cgso": "CGSO", "capbd": "CJD", "capbs": "CJS"}
 
 # Use ngspice's own behaviour, as the sign-off does, not spicelib's compatibility mode
 NGspiceSimulator.set_compatibility_mode(None)

@@ -14,9 +14,14 @@ from padim import kit
 from padim.sweep import table_name
 
 # Quantities interpolated on a log scale, because they grow exponentially in weak inversion
-LOG_QUANTITIES = {"ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD"}
-STORED = ("ID", "GM", "GDS", "GMB", "VTH", "VDSAT", "CGG", "CGS", "CGD", "CDD")
-SCALED = {"ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "STH", "SFL"}
+# The trans-capacitances CDG, CDS, CSG, CSD and CSS keep their sign and are interpolated linearly;
+# CGS and CGD are stored as magnitudes. None of these holds the overlaps CGDO and CGSO, and CJD and
+# CJS are the drain and source junctions.
+LOG_QUANTITIES = {"ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "CGDO", "CGSO", "CJD", "CJS"}
+STORED = ("ID", "GM", "GDS", "GMB", "VTH", "VDSAT", "CGG", "CGS", "CGD", "CDD",
+          "CDG", "CDS", "CSG", "CSD", "CSS", "CGDO", "CGSO", "CJD", "CJS")
+SCALED = {"ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "CDG", "CDS", "CSG", "CSD", "CSS",
+          "CGDO", "CGSO", "CJD", "CJS", "STH", "SFL"}
 DERIVED = ("GM_ID", "GM_GDS", "ID_W", "FT", "GMB_GM")
 NOISE = ("STH", "SFL")
 HEADER = ("device", "corner", "finger_w", "polarity", "grid")

@@ -259,66 +259,6 @@ def test_saturation_slack(run, corner):
     assert all(result.figures["slack_mv"] <= value + 1e-9 for value in slacks.values())
 
 
-# Phase margin of known loops
-
-def test_crossover_single_pole():
-    a0, pole = 1000.0, 2 * math.pi * 1e3
-    frequency, margin = model.crossover(a0, [pole], [])
-    unity = pole * math.sqrt(a0 ** 2 - 1) / (2 * math.pi)
-    exact = 90 + math.degrees(math.atan(1 / math.sqrt(a0 ** 2 - 1)))
-    print(f"  a0 {a0:g}, pole 1 kHz: unity {frequency / 1e6:.6f} MHz against {unity / 1e6:.6f} MHz "
-          f"(a0 pole / 2 pi = {a0 * pole / (2 * math.pi) / 1e6:.6f}), margin {margin:.5f} against {exact:.5f} deg")
-    assert frequency == pytest.approx(unity, rel=1e-6)
-    assert margin == pytest.approx(exact, abs=1e-4)
-    assert margin == pytest.approx(90, abs=0.1)
-
-
-def test_crossover_on_second_pole():
-    # Choose a0 so that |H| = 1 exactly at the second pole
-    first, second = 1e3, 1e7
-    a0 = math.sqrt(2) * math.sqrt(1 + (second / first) ** 2)
-    frequency, margin = model.crossover(a0, [first, second], [])
-    exact = 45 + math.degrees(math.atan(first / second))
-    print(f"  a0 {a0:.6g}, poles {first:g} and {second:g} rad/s: unity {frequency:.6g} Hz against "
-          f"{second / (2 * math.pi):.6g} Hz, margin {margin:.5f} against {exact:.5f} deg")
-    assert frequency == pytest.approx(second / (2 * math.pi), rel=1e-6)
-    assert margin == pytest.approx(exact, abs=1e-4)
-
-
-def test_crossover_past_180_degrees():
-    # Three equal poles with crossover where each lags 70 degrees, 210 in all
-    pole = 1e5
-    a0 = 1 / math.cos(math.radians(70)) ** 3
-    frequency, margin = model.crossover(a0, [pole, pole, pole], [])
-    print(f"  three poles at {pole:g} rad/s, a0 {a0:.4f}: unity {frequency:.6g} Hz against "
-          f"{pole * math.tan(math.radians(70)) / (2 * math.pi):.6g} Hz, margin {margin:.4f} against -30 deg")
-    assert frequency == pytest.approx(pole * math.tan(math.radians(70)) / (2 * math.pi), rel=1e-6)
-    assert margin == pytest.approx(-30, abs=1e-3)
-
-
-def test_zero_in_either_half_plane():
-    a0, poles, zero = 1e4, [1e3, 3e6], 2e7
-    plain_frequency, plain = model.crossover(a0, poles, [])
-    left_frequency, left = model.crossover(a0, poles, [zero])
-    right_frequency, right = model.crossover(a0, poles, [-zero])
-    omega = 2 * math.pi * left_frequency
-    lag = sum(math.degrees(math.atan(omega / pole)) for pole in poles)
-    lead = math.degrees(math.atan(omega / zero))
-    print(f"  no zero: {plain:.4f} deg at {plain_frequency / 1e6:.5f} MHz; left half-plane zero: {left:.4f} deg "
-          f"at {left_frequency / 1e6:.5f} MHz; right half-plane zero: {right:.4f} deg at "
-          f"{right_frequency / 1e6:.5f} MHz; by hand {180 - lag + lead:.4f} and {180 - lag - lead:.4f} deg")
-
-    # Both zeros have the same magnitude, so the unity frequency is shared and only the phase differs
-    assert right_frequency == pytest.approx(left_frequency, rel=1e-9)
-    assert left == pytest.approx(180 - lag + lead, abs=1e-4)
-    assert right == pytest.approx(180 - lag - lead, abs=1e-4)
-    assert right < plain < left
-
-
-def test_crossover_refuses_gain_below_unity():
-    refused(model.ModelError, lambda: model.crossover(0.5, [1e3], []), "0.5", "never crosses unity")
-
-
 # Corner dependence
 
 def test_nodes_move_between_corners(run):
@@ -552,16 +492,16 @@ def test_cascode_off_grid(run):
 
 
 def test_top_source_out_of_saturation(run):
+    """A device below VDSAT keeps the corner's figures, and the slack row misses there and names it"""
     spec = with_start(run.spec, "pcas", {"finger_w": 5.0, "l": 3.3, "gm_id": 8})
     design = model.first_cut(spec, run.tables, log=quiet)
     results = size.evaluate(model, design, spec, run.tables, run.coefficients)
     for corner in spec.corners:
         print(f"  {corner:7}: {results[corner].failure or 'slack %.1f mV' % results[corner].figures['slack_mv']}")
-    failed = [corner for corner, result in results.items() if result.failure]
-    assert failed == ["ff_hot"]
+    assert not [corner for corner, result in results.items() if result.failure]
     result = results["ff_hot"]
-    assert result.figures == {}
-    assert "M3B" in result.failure and "leaves saturation" in result.failure
+    assert result.figures["slack_mv"] < 0
+    assert result.terms["slack_device"] in ("M3A", "M3B")
 
     # Confirm the triode bias with a direct lookup
     sizes = design.sizes["top"]
@@ -575,6 +515,9 @@ def test_top_source_out_of_saturation(run):
     judgements = size.judge(spec, results)
     slack = next(judgement for judgement in judgements if judgement.row.figure == "slack_mv")
     assert slack.worst == "ff_hot" and not slack.passed
+    lines = size.corner_table(spec, result, judgements)
+    assert any(line.strip().startswith("slack_mv") and "MISS" in line for line in lines)
+    assert "least slack in M3" in lines[-1]
 
 
 def test_unsettled_corner_names_device(run):
@@ -701,17 +644,27 @@ def test_nan_bias_is_refused(table_folder):
 
 # Committed sizing file
 
-def test_read_sizing_equals_first_cut(run):
-    design, spec_name = size.read_sizing(SIZING, model)
+def test_read_sizing_equals_written(run, tmp_path):
+    path = size.write_sizing(tmp_path / "core.toml", model, run.spec, run.design, run.results, "test")
+    design, spec_name = size.read_sizing(path, model)
     for group in model.GROUPS:
         read, cut = design.sizes[group], run.design.sizes[group]
         print(f"  {group:9} {read.finger_w:g} / {read.length:g} x {read.fingers} read, "
-              f"{cut.finger_w:g} / {cut.length:g} x {cut.fingers} cut")
+              f"{cut.finger_w:g} / {cut.length:g} x {cut.fingers} written")
         assert read == cut, group
-    print(f"  Cc {design.cc:g} F, Rz {design.rz:g} Ohm read; {run.design.cc:g} F, {run.design.rz:g} Ohm cut")
     assert design.cc == run.design.cc and design.rz == run.design.rz
     assert design.currents == pytest.approx(run.design.currents, rel=1e-6)
-    assert spec_name == "specs/core.toml"
+    assert spec_name == run.spec.path.as_posix()
+
+
+def test_committed_predictions_equal_the_model(run):
+    """The predictions in sizing/core.toml are the model's figures of its own sizes"""
+    design, _ = size.read_sizing(SIZING, model)
+    data = tomllib.loads(SIZING.read_text())
+    for entry in data["prediction"]:
+        result = model.figures(design, run.spec, entry["corner"], run.tables, run.coefficients)
+        for figure in ("supply_ua", "dc_gain_db", "pm_deg_3p", "offset_mv"):
+            assert result.figures[figure] == pytest.approx(entry[figure], rel=1e-3), (entry["corner"], figure)
 
 
 def test_read_sizing_refusals(tmp_path):
@@ -733,7 +686,8 @@ def test_read_sizing_refusals(tmp_path):
 def test_read_sizing_device_without_length(tmp_path):
     text = SIZING.read_text()
     start = text.index('name = "M7"')
-    cut = text.index("l = 4\n", start)
+    cut = text.index("\nl = ", start) + 1
+    end = text.index("\n", cut) + 1
     path = tmp_path / "no_length.toml"
-    path.write_text(text[:cut] + text[cut + len("l = 4\n"):])
+    path.write_text(text[:cut] + text[end:])
     refused(SizingError, lambda: size.read_sizing(path, model), "M7", "l")

@@ -365,3 +365,50 @@ def test_plot_writes_png(table_folder, tmp_path, corners):
     assert all(corner in path for corner in corners)
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     assert len(data) > 20000 and width > 1000 and height > 300
+
+
+# Capacitances against the admittances of an AC run
+
+def admittance_deck(device, length, vgs, vds):
+    """One finger at a bias, driven in turn at its gate, drain and source at 1 MHz"""
+    dev = kit.device(device)
+    lines = [f"{dev.name} admittances", f".lib {KIT_LIB} tt", ".temp 27",
+             f"vg g 0 dc {vgs:g} ac 0", f"vd d 0 dc {vds:g} ac 0", "vs s 0 dc 0 ac 0",
+             f"xm d g s 0 {dev.model} w={WIDTH:g} l={length:g} nf=1 mult=1 m=1", ".control"]
+    for terminal in ("g", "d", "s"):
+        lines += [f"alter v{terminal} ac=1", "ac lin 1 1e6 1e6"]
+        for into in ("g", "d", "s"):
+            # The current into the device is the one that leaves each source's positive node
+            lines += [f"let c_{into}{terminal} = -imag(i(v{into})) / (2 * pi * 1e6)",
+                      f'echo "c_{into}{terminal} = $&c_{into}{terminal}"']
+        lines += [f"alter v{terminal} ac=0", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("device", list(kit.DEVICES))
+def test_capacitances_against_ac_admittances(table_folder, device):
+    sign = polarity(device)
+    length, vgs, vds = 1.0, 0.55, 0.6
+    table = open_table(table_folder, device, "tt27", WIDTH)
+    point = table.operating_point(L=length, VGS=sign * vgs, VDS=sign * vds, VSB=0.0)
+    figures = run_deck(admittance_deck(device, length, sign * vgs, sign * vds), f"admittance_{device}")
+    # d(charge into a terminal)/d(voltage at a terminal), as the node equations of padim.smallsignal take them
+    expected = {
+        "gg": point["CGG"] + point["CGDO"] + point["CGSO"],
+        "dg": point["CDG"] - point["CGDO"],
+        "sg": point["CSG"] - point["CGSO"],
+        "dd": point["CDD"] + point["CJD"] + point["CGDO"],
+        "gd": -point["CGD"] - point["CGDO"],
+        "ss": point["CSS"] + point["CJS"] + point["CGSO"],
+        "gs": -point["CGS"] - point["CGSO"],
+    }
+    scale = point["CGG"]
+    for key, value in expected.items():
+        direct = figures[f"c_{key}"][0]
+        print(f"  {device} C_{key}: table {value * 1e15:8.4f} fF, AC run {direct * 1e15:8.4f} fF")
+        assert value == pytest.approx(direct, abs=0.01 * scale), key
+    # The nfet's overlaps are a sixth of its drain-gate path, so a table without them would fail
+    # here; the pfet's are near 0.1 fF a finger
+    if device == "nfet_01v8_lvt":
+        assert point["CGDO"] > 0.1 * abs(point["CDG"])

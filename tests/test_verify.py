@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
@@ -494,11 +495,13 @@ def test_sizing_file_refused(tmp_path):
     refused(SizingError, lambda: size.read_sizing(garbled, model), "cannot read")
 
     # M7 without a finger width, with a length as text, and M1A apart from M1B
-    block = 'name = "M7"\ngroup = "stage2"\nmodel = "sky130_fd_pr__nfet_01v8_lvt"\ndrain = "OUT"\ngate = "B"\n' \
-            'source = "VSS"\nbulk = "VSS"\nfinger_w = 5\nl = 4\n'
+    text = SIZING.read_text()
+    start = text.index('name = "M7"\n')
+    block = text[start:text.index("fingers = ", start)]
+    length = re.search(r"^l = (\S+)$", block, re.M).group(0)
     path = edited_sizing(tmp_path, block, block.replace("finger_w = 5\n", ""))
     refused(SizingError, lambda: size.read_sizing(path, model), "M7", "finger_w")
-    path = edited_sizing(tmp_path, block, block.replace("l = 4\n", 'l = "4"\n'))
+    path = edited_sizing(tmp_path, block, block.replace(length, length.replace("l = ", 'l = "') + '"'))
     refused(SizingError, lambda: size.read_sizing(path, model), "M7", "l")
     old = 'name = "M1A"\ngroup = "pair"\nmodel = "sky130_fd_pr__nfet_01v8_lvt"\ndrain = "FA"\ngate = "INN"\n' \
           'source = "TAIL"\nbulk = "VSS"\nfinger_w = 5\nl = 1\nfingers = 48\n'

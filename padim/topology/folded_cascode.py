@@ -1,12 +1,11 @@
 """Folded-cascode core op-amp"""
 
-import cmath
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from padim import kit, mismatch
+from padim import kit, mismatch, smallsignal
 from padim.table import TableError
 
 BOLTZMANN = 1.380649e-23
@@ -61,6 +60,7 @@ OFFSET_GROUPS = ("pair", "top", "mirror")
 NOISE_GROUPS = ("pair", "top", "mirror")
 
 # Node solution
+FIXED_NODES = ("VDD", "VSS", "INP", "INN", "OUT")
 SETTLE_V = 1e-7
 SWEEPS = 200
 DAMP_AFTER = 50
@@ -200,13 +200,10 @@ def first_cut(spec, tables, log=print):
     # Nulling resistor as a multiple of 1/gm2 at the sizing corner
     factor = start_number(start, "rz_gm")
     try:
-        biaser, nodes, _ = solve(design, spec, spec.sizing_corner, tables)
+        design.rz = nulling_resistor(design, spec, tables, factor, whole=True)
     except CornerFailure as failure:
         raise ModelError(f"the first cut has no bias at the sizing corner {spec.sizing_corner}: {failure}") from None
-    vgs, vds, vsb = device_bias("M7", *[row for row in DEVICES if row[0] == "M7"][0][2:], nodes)
-    gm2 = biaser.point("nfet_01v8_lvt", sizes["stage2"], vgs, vds, vsb, "M7")["GM"]
-    design.rz = float(f"{factor / gm2:.3g}")
-    log(f"  Cc {design.cc * 1e12:g} pF, Rz {design.rz / 1e3:g} kOhm ({factor:g} / gm2 of {gm2 * 1e6:.2f} uS)")
+    log(f"  Cc {design.cc * 1e12:g} pF, Rz {design.rz / 1e3:g} kOhm ({factor:g} / gm2 at {spec.sizing_corner})")
     return design
 
 
@@ -225,6 +222,135 @@ def reference_fingers(ideal, ratios, tolerance=0.05):
     if good:
         return min(good, key=lambda count: (abs(count - ideal), count))
     return min(counts, key=lambda count: (error(count), abs(count - ideal)))
+
+
+# Search variables: the current density of one group of each mirror family and of each lone
+# group at the sizing corner, the L of four groups, two branch currents and Cc. The pair stays as
+# drawn at its budgeted current, the bias branches at theirs, and Rz at rz_gm / gm2.
+DENSITY_GROUPS = ("tail", "top", "pcas", "ncas", "mirror", "vbn", "vbp")
+LENGTH_GROUPS = ("top", "pcas", "ncas", "mirror")
+SEARCH_CURRENTS = {"i_cascode": (1.0e-6, 4.0e-6), "i_stage2": (1.0e-6, 12e-6)}
+CC_RANGE = (2e-12, 20e-12)
+DENSITY_VGS = (0.05, 1.1)       # |VGS| span, in V, whose ID/W each corner's table must reach
+DENSITY_VDS = 0.3
+L_GRID = 0.005                  # um
+CC_GRID = 0.01e-12              # F
+
+
+# The search holds the headroom row at every device, because its least switches between devices
+SPLIT_FIGURES = {"slack_mv": lambda result: [result.points[name]["SLACK"] * 1e3 for name, *_ in DEVICES]}
+
+
+@dataclass
+class Variable:
+    name: str
+    start: float
+    low: float
+    high: float
+    why: str = ""
+
+
+def members(group):
+    """The groups that share a group's density and L: its mirror family, or the group alone"""
+    for family in FAMILIES.values():
+        if group in family:
+            return family
+    return (group,)
+
+
+def model_bin(device, length):
+    """The L range of the kit's model bin that holds an L; the grid holds each edge and 5 nm above it"""
+    grid = kit.device(device).lengths
+    edges = [value for value in grid if any(abs(other - value - L_GRID) < 1e-9 for other in grid)]
+    low = max([edge + L_GRID for edge in edges if edge < length - 1e-9], default=grid[0])
+    high = min([edge for edge in edges if edge >= length - 1e-9], default=grid[-1])
+    return max(low, kit.device(device).l_min), high
+
+
+def density_range(tables, device, sizes, corners, lengths):
+    """The ID/W range, in A/um, that every corner's table reaches between the |VGS| span at each L"""
+    low, high = 0.0, math.inf
+    sign = polarity(device)
+    for corner in corners:
+        table = tables.get(device, corner, sizes.finger_w)
+        for length in lengths:
+            values = [table.lookup("ID_W", L=length, VGS=sign * vgs, VDS=sign * DENSITY_VDS, VSB=0.0)
+                      for vgs in DENSITY_VGS]
+            low, high = max(low, min(values)), min(high, max(values))
+    return low, high
+
+
+def group_currents(design, spec):
+    return {group: group_current(group, design.currents, spec.ibias) for group in GROUPS}
+
+
+def search_variables(design, spec, tables):
+    """The search's variables at the first cut, with their bounds"""
+    devices = dict((row[1], row[2]) for row in DEVICES)
+    currents = group_currents(design, spec)
+    corners = [spec.table_corner(corner) for corner in spec.corners]
+    variables = []
+    for group in LENGTH_GROUPS:
+        sizes = design.sizes[group]
+        low, high = model_bin(devices[group], sizes.length)
+        variables.append(Variable(f"l_{group}", sizes.length, low, high, "the model bin of the first cut's L"))
+    for group in DENSITY_GROUPS:
+        sizes = design.sizes[group]
+        lengths = model_bin(devices[group], sizes.length) if group in LENGTH_GROUPS else (sizes.length,)
+        low, high = density_range(tables, devices[group], sizes, corners, lengths)
+        density = currents[group] / sizes.width
+        if not low < high:
+            raise ModelError(f"no current density of {group} lies in the tables of every corner")
+        variables.append(Variable(f"density_{group}", min(max(density, low), high), low, high,
+                                  f"ID/W that every corner reaches between |VGS| {DENSITY_VGS[0]:g} "
+                                  f"and {DENSITY_VGS[1]:g} V"))
+    for branch, (low, high) in SEARCH_CURRENTS.items():
+        variables.append(Variable(branch, design.currents[branch], low, high, "branch current"))
+    variables.append(Variable("cc", design.cc, *CC_RANGE, "compensation"))
+    return variables
+
+
+def design_at(values, base, spec, tables, rz_gm, whole=False):
+    """A design from the search's values; fingers are continuous unless whole
+
+    With whole fingers, each family's reference takes the count nearest its ideal one whose members
+    round within 5 % of their currents, as in the first cut.
+    """
+    currents = dict(base.currents)
+    currents.update({branch: values[branch] for branch in SEARCH_CURRENTS})
+    design = Design(dict(base.sizes), values["cc"], 0.0, currents)
+    group_i = group_currents(design, spec)
+    for group in DENSITY_GROUPS:
+        family = members(group)
+        shape = base.sizes[group]
+        length = values.get(f"l_{group}", shape.length)
+        if whole:
+            length = round(length / L_GRID) * L_GRID
+            length = float(f"{length:.3f}")
+        ideal = {member: group_i[member] / (values[f"density_{group}"] * shape.finger_w) for member in family}
+        if whole:
+            reference = family[0]
+            count = reference_fingers(ideal[reference], [group_i[member] / group_i[reference]
+                                                         for member in family[1:]])
+            counts = {member: max(1, round(count * group_i[member] / group_i[reference])) for member in family}
+            counts[reference] = count
+        else:
+            counts = ideal
+        for member in family:
+            design.sizes[member] = Sizes(shape.finger_w, length, counts[member])
+    if whole:
+        design.cc = round(design.cc / CC_GRID) * CC_GRID
+        design.cc = float(f"{design.cc:.4g}")
+    design.rz = nulling_resistor(design, spec, tables, rz_gm, whole)
+    return design
+
+
+def nulling_resistor(design, spec, tables, factor, whole=False):
+    """Rz as a multiple of 1/gm2 at the sizing corner"""
+    biaser, nodes, _ = solve(design, spec, spec.sizing_corner, tables)
+    vgs, vds, vsb = device_bias("M7", *[row for row in DEVICES if row[0] == "M7"][0][2:], nodes)
+    gm2 = biaser.point("nfet_01v8_lvt", design.sizes["stage2"], vgs, vds, vsb, "M7")["GM"]
+    return float(f"{factor / gm2:.3g}") if whole else factor / gm2
 
 
 # Operating points
@@ -277,8 +403,11 @@ class Corner:
     failure: str = None
 
 
-def solve(design, spec, corner, tables):
-    """Node voltages and device currents at one corner, iterated until they settle"""
+def solve(design, spec, corner, tables, guess=None):
+    """Node voltages and device currents at one corner, iterated until they settle
+
+    A guess, such as the nodes of a nearby design, starts the iteration in place of the fixed start.
+    """
     biaser = Biaser(tables, spec.table_corner(corner))
     vdd, vcm, vout = spec.supply, spec.common_mode, spec.common_mode
     sizes = design.sizes
@@ -287,6 +416,8 @@ def solve(design, spec, corner, tables):
     nodes = {"VDD": vdd, "VSS": 0.0, "INP": vcm, "INN": vcm, "OUT": vout, "IBIAS": 0.45, "PB": vdd - 0.5,
              "VBN": 0.6, "VBP": vdd - 0.7, "TAIL": 0.15, "FA": vdd - 0.2, "FB": vdd - 0.2, "A": 0.45, "B": 0.45,
              "XA": 0.15, "XB": 0.15}
+    if guess:
+        nodes.update({name: value for name, value in guess.items() if name in nodes and name not in FIXED_NODES})
     currents = {}
     for sweep in range(SWEEPS):
         old = dict(nodes)
@@ -373,43 +504,11 @@ def device_bias(name, device, drain, gate, source, bulk, nodes):
 
 
 # Figures of one corner
-def loop_gain(frequency, a0, poles, zeros):
-    """Loop gain at a frequency from its DC value, poles and zeros in rad/s (a negative zero lies in the right half-plane)"""
-    s = 2j * math.pi * frequency
-    value = complex(a0)
-    for pole in poles:
-        value /= 1 + s / pole
-    for zero in zeros:
-        value *= 1 + s / zero
-    return value
-
-
-def crossover(a0, poles, zeros):
-    """Unity-gain frequency and phase margin of a loop gain"""
-    if a0 <= 1:
-        raise ModelError(f"a DC loop gain of {a0:g} never crosses unity")
-    low, high = 1e-3, 1e12
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(loop_gain(middle, a0, poles, zeros)) > 1:
-            low = middle
-        else:
-            high = middle
-        if high / low < 1 + 1e-10:
-            break
-    frequency = math.sqrt(low * high)
-
-    # Unwrap the phase from DC so that more than 180 degrees of lag shows as a negative margin
-    grid = np.logspace(-3, math.log10(frequency), 400)
-    phases = np.unwrap([cmath.phase(loop_gain(f, a0, poles, zeros)) for f in grid])
-    return frequency, 180.0 + math.degrees(phases[-1])
-
-
-def figures(design, spec, corner, tables, pelgrom):
+def figures(design, spec, corner, tables, pelgrom, guess=None):
     """Every predicted figure of one corner, or the reason that it has none"""
     result = Corner(corner)
     try:
-        biaser, nodes, currents = solve(design, spec, corner, tables)
+        biaser, nodes, currents = solve(design, spec, corner, tables, guess)
     except CornerFailure as failure:
         result.failure = str(failure)
         return result
@@ -430,13 +529,9 @@ def figures(design, spec, corner, tables, pelgrom):
         return result
     result.points = points
 
-    # Saturation
+    # Saturation: a device below VDSAT keeps its figures, and the slack row, negative, names it
     slack_device = min(points, key=lambda name: points[name]["SLACK"])
     slack = points[slack_device]["SLACK"]
-    if slack < 0:
-        result.failure = (f"{slack_device} leaves saturation: |VDS| {points[slack_device]['VDS_BIAS']:.3f} V "
-                          f"against VDSAT {abs(points[slack_device]['VDSAT']):.3f} V")
-        return result
 
     m1, m3, m4, m5, m6 = (points[name] for name in ("M1B", "M3B", "M4B", "M5B", "M6B"))
     m7, m8 = points["M7"], points["M8"]
@@ -454,33 +549,19 @@ def figures(design, spec, corner, tables, pelgrom):
     a2 = m7["GM"] / g_out2
     a0 = a1 * a2
 
-    # Poles and zeros of the loop
-    # Node B to ground; the second stage's gate-drain capacitance sits beside Cc
-    c_b = m4["CDD"] + m5["CDD"] + m7["CGG"] - abs(m7["CGD"])
-    c_miller = design.cc + abs(m7["CGD"])
-    c_folding = m1["CDD"] + m3["CDD"] + m4["CGS"]
-    c_mirror = points["M6A"]["CGG"] + points["M6B"]["CGG"] + points["M4A"]["CDD"] + points["M5A"]["CDD"]
+    # Loop gain from the node equations of the whole op-amp, broken at INN as the bench breaks it
+    try:
+        margins, unity = loop_figures(design, spec, points)
+    except smallsignal.NetworkError as error:
+        result.failure = f"the loop gain has no margin: {error}"
+        return result
+
+    # The folding node's and the mirror's poles, printed for the designer
+    c_folding = m1["CDD"] + m1["CJD"] + m3["CDD"] + m3["CJD"] + m4["CSS"] + m4["CJS"]
+    c_mirror = (points["M6A"]["CGG"] + points["M6B"]["CGG"] + points["M4A"]["CDD"] + points["M4A"]["CJD"]
+                + points["M5A"]["CDD"] + points["M5A"]["CJD"])
     folding_pole = (m4["GM"] + m4["GMB"]) / c_folding
     mirror_pole = points["M6A"]["GM"] / c_mirror
-    zero_resistance = 1 / m7["GM"] - design.rz
-    margins = {}
-    unity = {}
-    # The follower's INN loads OUT: the gate of M1A, whose source follows half the input
-    c_input = points["M1A"]["CGG"] - points["M1A"]["CGS"] / 2
-    for load in spec.cload:
-        c_out = load + m7["CDD"] + m8["CDD"] + c_input
-        dominant = 1 / (r_out1 * (c_b + c_miller * (1 + a2)) + (c_out + c_miller) / g_out2)
-        second = m7["GM"] * c_miller / (c_b * c_out + c_miller * (c_b + c_out))
-        third = 1 / (design.rz * c_b) if design.rz > 0 else math.inf
-        poles = [dominant, second, folding_pole, mirror_pole] + ([third] if math.isfinite(third) else [])
-        zeros = [2 * mirror_pole]
-        if abs(zero_resistance) > 0:
-            # A positive value is a right half-plane zero, which the loop gain holds as 1 - s/z
-            zeros.append(-1 / (design.cc * zero_resistance))
-        frequency, margin = crossover(a0, poles, zeros)
-        key = load_key(load)
-        margins[key] = margin
-        unity[key] = frequency
 
     # Offset, term by term at the corner's temperature. A top source's current enters the folding
     # node as the pair's does, but a mirror main's reaches node B whole, so it takes the share.
@@ -535,6 +616,31 @@ def figures(design, spec, corner, tables, pelgrom):
     result.terms = terms
     result.terms["slack_device"] = slack_device
     return result
+
+
+def loop_figures(design, spec, points):
+    """Unity-gain frequency and phase margin at each load from the node equations
+
+    INN is driven and OUT carries the load, rload to the mid-supply (an AC ground) and the gate of
+    a replica's M1A, whose source follows half of it, as the bench's loop break has it.
+    """
+    nodes = dict.fromkeys(node for row in DEVICES for node in row[3:7])
+    margins, unity = {}, {}
+    for load in spec.cload:
+        network = smallsignal.Network([*nodes, "CZ"], grounds=("VDD", "VSS", "INP"))
+        for name, group, device, drain, gate, source, bulk in DEVICES:
+            network.device(drain, gate, source, points[name])
+        first = points["M1A"]
+        replica = first["CGG"] + first["CGDO"] + first["CGSO"] - (first["CGS"] + first["CGSO"]) / 2
+        network.admittance("OUT", "VSS", conductance=1 / spec.rload, capacitance=load + replica)
+        network.admittance("B", "CZ", conductance=1 / design.rz if design.rz > 0 else 1e3)
+        network.admittance("CZ", "OUT", capacitance=design.cc)
+        network.drive("INN")
+        frequency, margin = smallsignal.crossover(lambda grid: -network.response(grid, "OUT"))
+        key = load_key(load)
+        margins[key] = margin
+        unity[key] = frequency
+    return margins, unity
 
 
 def load_key(load):

@@ -1,0 +1,168 @@
+"""The search that sizes the core"""
+
+import math
+import tomllib
+
+import numpy as np
+import pytest
+
+from helpers import refused
+from ngspice import ROOT
+from padim import search, size
+from padim import spec as specs
+from padim.spec import Row, SpecError
+from padim.table import TableCache
+from padim.topology import folded_cascode as model
+
+SPEC = ROOT / "specs" / "core.toml"
+SIZING = ROOT / "sizing" / "core.toml"
+NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+
+
+def quiet(line):
+    pass
+
+
+def small_spec(folder, iterations=3, replace=()):
+    """The core spec at tt alone with a few iterations, and any passages replaced"""
+    text = SPEC.read_text()
+    corners = 'corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "fs_cold"]'
+    assert text.count(corners) == 1
+    text = text.replace(corners, 'corners = ["tt"]')
+    for old, new in replace:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    text = text.replace('pelgrom = "sizing/pelgrom.toml"', f'pelgrom = "{ROOT / "sizing" / "pelgrom.toml"}"')
+    path = folder / "core.toml"
+    path.write_text(text + f"\n[search]\niterations = {iterations}\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def tables(table_folder):
+    return TableCache(table_folder)
+
+
+# Bounds
+
+@pytest.mark.parametrize("device,length,expected", [
+    (NFET, 2.0, (1.005, 2.0)), (NFET, 8.0, (4.005, 8.0)), (NFET, 1.0, (0.505, 1.0)),
+    (PFET, 3.0, (2.005, 4.0)), (PFET, 0.35, (0.35, 0.5)), (PFET, 2.005, (2.005, 4.0))])
+def test_model_bin(device, length, expected):
+    assert model.model_bin(device, length) == pytest.approx(expected)
+
+
+def test_budgeted_pair_within_every_corners_density(tables):
+    """The pair at 3 uA reaches a gm/ID at tt that the hot corners never reach, yet its current
+    density lies inside every corner's range, so a density bound keeps it where a gm/ID bound would not"""
+    sizes = model.Sizes(5.0, 1.0, 48)
+    corners = list(specs.CORNERS.values())
+    low, high = model.density_range(tables, NFET, sizes, corners, [sizes.length])
+    budget = 3e-6 / sizes.width
+    tt = tables.get(NFET, "tt27", 5.0)
+    vgs = tt.lookup_vgs(L=1.0, VDS=0.6, VSB=0.0, ID_W=budget)
+    at_budget = tt.lookup("GM_ID", L=1.0, VGS=vgs, VDS=0.6, VSB=0.0)
+    grid = np.linspace(0.05, 1.1, 106)
+    hottest = {corner: float(np.max(tables.get(NFET, corner, 5.0).lookup("GM_ID", L=1.0, VGS=grid, VDS=0.6)))
+               for corner in ("ss125", "ff125")}
+    print(f"  density range {low * 1e6:.4g} to {high * 1e6:.4g} uA/um, budget {budget * 1e6:.4g} uA/um; "
+          f"gm/ID {at_budget:.2f} at tt, at most {hottest['ss125']:.2f} at ss125 and {hottest['ff125']:.2f} at ff125")
+    assert low < budget < high
+    assert all(at_budget > value for value in hottest.values())
+
+    # The committed sizing holds the pair as drawn at its budget
+    design, _ = size.read_sizing(SIZING, model)
+    assert design.sizes["pair"] == sizes
+    assert design.currents["i_pair"] == pytest.approx(3e-6)
+
+
+def test_every_density_bound_lies_in_every_corner(tables):
+    spec = specs.load(SPEC)
+    first = model.first_cut(spec, tables, log=quiet)
+    for variable in model.search_variables(first, spec, tables):
+        print(f"  {variable.name:16} {variable.start:.4g} in {variable.low:.4g} to {variable.high:.4g}")
+        assert variable.low < variable.high
+        assert variable.low <= variable.start <= variable.high
+
+
+# Margins as the search sees them
+
+def test_relative_margin_just_past_each_limit():
+    least, most = Row("gbw_mhz", minimum=1.0), Row("supply_ua", maximum=16.0)
+    assert search.relative_margin(least, 1.001) == pytest.approx(0.001)
+    assert search.relative_margin(least, 0.999) == pytest.approx(-0.001)
+    assert search.relative_margin(most, 15.984) == pytest.approx(0.001)
+    assert search.relative_margin(most, 16.016) == pytest.approx(-0.001)
+
+
+def test_quantised_keeps_eight_digits():
+    values = search.quantised([1.234567891, -0.000987654321, 0.0, 5e12, math.inf])
+    assert list(values[:4]) == pytest.approx([1.2345679, -0.00098765432, 0.0, 5e12], rel=1e-12)
+    assert values[4] == math.inf
+    # Numbers that differ in their last bits come out the same
+    assert search.quantised(0.1 + 0.2) == search.quantised(0.3)
+
+
+def test_slack_row_split_by_device(tables):
+    spec = specs.load(SPEC)
+    first = model.first_cut(spec, tables, log=quiet)
+    result = model.figures(first, spec, "tt", tables, size.Coefficients(ROOT / "sizing" / "pelgrom.toml"))
+    values = model.SPLIT_FIGURES["slack_mv"](result)
+    assert len(values) == len(model.DEVICES)
+    assert min(values) == pytest.approx(result.figures["slack_mv"])
+
+
+# The search on a small spec
+
+def test_row_past_a_floor_is_named(table_folder, tmp_path):
+    """The pair is not a variable, so its offset term alone (0.487 mV at tt) is a floor; a limit just
+    below it cannot be met, and the printout names the row and the corner"""
+    path = small_spec(tmp_path, iterations=20, replace=[("max = 0.8\n", "max = 0.48\n")])
+    lines = []
+    design, results, judgements, misses = size.size(path, tmp_path / "out.toml", table_folder, "test",
+                                                    log=lines.append, workers=1)
+    text = "\n".join(lines)
+    print("\n".join(line for line in lines if "offset" in line or "search" in line))
+    assert results["tt"].terms["offset_pair_mv"] > 0.48
+    assert [(miss.row.figure, miss.worst) for miss in misses] == [("offset_mv", "tt")]
+    assert "no design within the search's bounds meets offset_mv" in text
+    assert "offset_mv at tt" in text
+
+
+def test_same_result_with_one_and_two_workers(table_folder, tmp_path):
+    path = small_spec(tmp_path, iterations=2)
+    spec = specs.load(path)
+    tables = TableCache(table_folder)
+    coefficients = size.Coefficients(spec.pelgrom)
+    first = model.first_cut(spec, tables, log=quiet)
+    one = search.search(model, spec, tables, coefficients, first, 1.5, log=quiet, workers=1)
+    two = search.search(model, spec, tables, coefficients, first, 1.5, log=quiet, workers=2)
+    print(f"  {one.iterations} iterations, {one.evaluations} evaluations; supply "
+          f"{one.results['tt'].figures['supply_ua']:.6f} and {two.results['tt'].figures['supply_ua']:.6f} uA")
+    assert one.values == two.values
+    assert one.evaluations == two.evaluations
+
+
+def test_search_settings_refused(tmp_path):
+    path = small_spec(tmp_path, iterations=-1)
+    refused(SpecError, lambda: specs.load(path), "iterations", "-1")
+    text = path.read_text().replace("iterations = -1", "iterations = 3\nstep = 2")
+    path.write_text(text)
+    refused(SpecError, lambda: specs.load(path), "[search]", "step")
+
+
+# The committed sizing
+
+def test_rounding_keeps_every_row_that_the_search_met():
+    data = tomllib.loads(SIZING.read_text())
+    spec = specs.load(SPEC)
+    shortfalls = {key[len("shortfall_"):]: value for key, value in data["search"].items()
+                  if key.startswith("shortfall_")}
+    assert set(shortfalls) == {row.figure for row in spec.rows}
+    for row in spec.rows:
+        values = {entry["corner"]: entry.get(row.figure) for entry in data["prediction"]}
+        held = all(row.judge(value) for value in values.values())
+        print(f"  {row.figure:12} shortfall {shortfalls[row.figure]:.4g}; "
+              f"{'met' if held else 'missed'} at every corner after rounding")
+        if shortfalls[row.figure] == 0:
+            assert held, row.figure

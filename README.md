@@ -45,20 +45,21 @@ padim also measures the mismatch coefficients of both devices from pair Monte Ca
 The method, the coefficients and their check against forced-current pairs are in `doc/pelgrom.md`.
 
 The core op-amp is sized against `specs/core.toml`, which holds its rows at 1.2 V and the first
-cut's gm/ID and L of each group:
+cut's gm/ID and L of each group. From the first cut, scipy searches for the least supply current
+that meets every row at all seven corners:
 
-    padim size specs/core.toml           # writes sizing/core.toml and prints every corner
+    padim size specs/core.toml           # writes sizing/core.toml and prints the search and every corner
 
 The model solves the node voltages at each of the seven corners with W fixed, and predicts gain,
-phase margin, GBW, offset sigma, thermal noise, supply current and headroom slack. The circuit, the
+phase margin (from the node equations of the whole op-amp), GBW, offset sigma, thermal noise,
+supply current and headroom slack. The circuit, the
 model and the predictions are in `doc/core_sizing.md`. `padim verify` simulates the sized op-amp
 at every corner and compares each prediction with ngspice:
 
     padim verify sizing/core.toml        # op, loop gain, noise, 200 offset samples and the offset terms
 
 `make verify-check` runs it in CI and fails unless every miss stands in `signoff/pending`. The
-comparison is in `doc/core_verify.md`. The scipy search and the class-AB op-amp are not built yet
-(see `signoff/pending`).
+comparison is in `doc/core_verify.md`. The class-AB op-amp is not built yet (see `signoff/pending`).
 
 ## Tools you need
 

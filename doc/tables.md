@@ -45,7 +45,10 @@ with an error that names the point and the three densities.
 | `ID` | L, VGS, VDS, VSB | drain current magnitude (A) |
 | `GM`, `GDS`, `GMB` | L, VGS, VDS, VSB | transconductance, output conductance, body transconductance (S) |
 | `VTH`, `VDSAT` | L, VGS, VDS, VSB | threshold and saturation voltage (V), as ngspice reports them |
-| `CGG`, `CGS`, `CGD`, `CDD` | L, VGS, VDS, VSB | capacitances (F), with CGS and CGD as magnitudes |
+| `CGG`, `CGS`, `CGD`, `CDD` | L, VGS, VDS, VSB | intrinsic capacitances (F), with CGS and CGD as magnitudes |
+| `CDG`, `CDS`, `CSG`, `CSD`, `CSS` | L, VGS, VDS, VSB | intrinsic trans-capacitances dQi/dVj (F) with their signs as ngspice gives them, the bulk held |
+| `CGDO`, `CGSO` | L, VGS, VDS, VSB | gate-drain and gate-source overlaps (F), which the intrinsic ones leave out |
+| `CJD`, `CJS` | L, VGS, VDS, VSB | drain and source junctions to the bulk (F) |
 | `STH` | L, noise VGS | thermal drain current noise (A2/Hz) |
 | `SFL` | L, noise VGS | flicker drain current noise at 1 Hz (A2/Hz) |
 
@@ -114,8 +117,8 @@ the corners that you name, or at every corner present in the folder, and its loo
 dictionary by corner. `TableSet.slowest` names the corner that needs the largest |VGS| for a
 current density.
 
-ID, GM, GDS, GMB and the capacitances are interpolated linearly in their logarithm, the other
-quantities linearly, and L on a logarithmic axis. The example reads the operating point of one device of the
+ID, GM, GDS, GMB and the capacitances that keep one sign are interpolated linearly in their
+logarithm, the trans-capacitances and the other quantities linearly, and L on a logarithmic axis. The example reads the operating point of one device of the
 input pair (48 fingers of 5 um at L = 1 um, 3 uA):
 
 ```python
