@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := input_pair input_chopper feedback_array
 
-.PHONY: all setup layout checks run test tables tables-ci pelgrom pelgrom-check sizing sizing-check verify-check plots clean
+.PHONY: all setup layout checks run test tables tables-ci pelgrom pelgrom-check sizing sizing-check verify-check floors plots clean
 
 all: layout
 
@@ -61,6 +61,11 @@ sizing-check: setup
 verify-check: setup
 	$(PYTHON) -m padim.cli verify sizing/core.toml --tables $(TABLES) --work build/runs/verify --reuse \
 		--report build/verify/core_verify.md --expect signoff/pending
+
+# Supply floors of the class-AB output stage: the committed page, with a run of the stage alone
+# at each corner that a variant leaves without a density (not a CI step)
+floors: setup
+	$(PADIM) floors specs/classab.toml --tables $(TABLES) --report doc/classab_floors.md
 
 plots: setup
 	$(PADIM) plot --tables $(TABLES) --device nfet_01v8_lvt --width 5 --corners tt27 ss-40 ff125 --out build/plots

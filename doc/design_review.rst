@@ -282,6 +282,24 @@ Its findings are entered here as the parts that they guard are built.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - R1
+     - The class-AB stage has no bias window at 1.2 V. Beside the output devices, the stack that
+       holds the control pfet's gate (two pfet diodes near 0.6 V and their nfet source) needs
+       about 1.33 V at ss -40 C and 1.42 V at sf -40 C, and at ff 125 C the output pfet's VSG at
+       its quiescent density cannot hold the top source and cascode above its gate.
+     - serious
+     - ``padim floors specs/classab.toml`` prints the output, stack and fold paths at every corner
+       from the tables, with the window of the output pfet's quiescent density above its leakage,
+       for three recorded variants (classic, long_stacks, follows_vt), and runs the output stage
+       alone in ngspice at each corner that a variant leaves without a density. The corners stay
+       listed misses (``padim:floors:classab:*``). The floors are printed by their own command, not
+       yet by ``padim size specs/classab.toml``, whose model is not built (``padim:sizing``).
+     - ``doc/classab_floors.md`` and ``doc/classab.md`` (from ``padim floors`` on 2026-12-20):
+       stack_p needs 1.219 V at ss -40 C and 1.329 V at sf -40 C in the classic stage, fold_p
+       1.514 V at ff 125 C, and no variant fits one density at every corner;
+       ``tests/test_floors.py::test_output_path_by_hand`` sums one corner's output path by hand,
+       and ``test_direct_run_agrees_with_the_floors`` holds the stack and fold verdicts against
+       direct runs at sf -40 C, ff 125 C and tt.
    * - R2
      - A bound on gm/ID by the range of every corner caps the input pair at about 21, the hot
        corners' most. That moves the pair about 3.5 times up in density, takes about 44 mV of the

@@ -111,6 +111,23 @@ def plot(arguments):
     return 0
 
 
+def floors(arguments):
+    from padim import floors as flooring
+    from padim import spec as specs
+    from padim.table import TableCache
+
+    spec = specs.load(arguments.spec)
+    command = "padim floors " + " ".join(shlex.quote(str(word)) for word in sys.argv[2:])
+    started = time.monotonic()
+    studies, runs = flooring.floors(spec, TableCache(arguments.tables), arguments.work,
+                                    log=lambda line: print(line, flush=True))
+    print(f"padim floors: {len(studies)} variants and {len(runs)} runs of the output stage in "
+          f"{time.monotonic() - started:.1f} s", flush=True)
+    if arguments.report:
+        print(f"wrote {flooring.report(spec, studies, runs, arguments.report, command)}", flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="padim", description="gm/ID sizing on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -148,6 +165,13 @@ def main(argv=None):
     sizing.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
                         help="processes that share the search's gradients; the sizing does not depend on it")
     sizing.set_defaults(run=size)
+
+    floor = commands.add_parser("floors", help="print the supply floors of the class-AB output stage")
+    floor.add_argument("spec", type=Path, help="spec file with [[floors]] variants, such as specs/classab.toml")
+    floor.add_argument("--tables", type=Path, default=Path("build/tables"))
+    floor.add_argument("--work", type=Path, default=Path("build/runs/floors"), help="one run folder a stage run")
+    floor.add_argument("--report", type=Path, help="write the tables and the runs as a Markdown page")
+    floor.set_defaults(run=floors)
 
     check = commands.add_parser("verify", help="simulate a sized op-amp and compare it with its prediction")
     check.add_argument("sizing", type=Path, help="sizing file, such as sizing/core.toml")

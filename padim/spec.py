@@ -90,6 +90,7 @@ class Spec:
     rows: list
     start: dict = field(default_factory=dict)
     search: dict = field(default_factory=dict)
+    floors: list = field(default_factory=list)
 
     def table_corner(self, corner):
         return CORNERS[corner]
@@ -113,10 +114,10 @@ def load(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"cannot read spec file {path}: {error}") from None
 
-    unknown = set(data) - {"design", "row", "start", "search"}
+    unknown = set(data) - {"design", "row", "start", "search", "floors"}
     if unknown:
         raise SpecError(f"{path}: unknown tables {', '.join(sorted(unknown))}; a spec holds [design], "
-                        "[[row]], [start] and [search]")
+                        "[[row]], [start], [search] and [[floors]]")
     design = data.get("design")
     if not isinstance(design, dict):
         raise SpecError(f"{path} has no [design] table")
@@ -145,7 +146,9 @@ def load(path):
     if supply > kit.SUPPLY + 1e-9:
         raise SpecError(f"{path}: a supply of {supply:g} V exceeds the {kit.SUPPLY:g} V the tables cover")
     loads = design["cload"] if isinstance(design["cload"], list) else [design["cload"]]
-    loads = [number(path, "[design] ", "cload", value) for value in loads]
+    loads = [number(path, "[design] ", "cload", value, positive=False) for value in loads]
+    if any(value < 0 for value in loads):
+        raise SpecError(f"{path}: [design] cload must not be negative")
 
     # Rows
     rows = []
@@ -187,8 +190,11 @@ def load(path):
         raise SpecError(f"{path}: [search] iterations must be a whole number of at least 0, "
                         f"not {search['iterations']!r}")
     number(path, "[search] ", "penalty", search["penalty"])
+    floors = data.get("floors", [])
+    if not isinstance(floors, list) or not all(isinstance(entry, dict) for entry in floors):
+        raise SpecError(f"{path}: [[floors]] must be tables")
     return Spec(path, str(design["topology"]), str(design["name"]), supply, common_mode,
                 number(path, "[design] ", "ibias", design["ibias"]),
                 number(path, "[design] ", "rload", design["rload"]), loads,
                 number(path, "[design] ", "fchop", design["fchop"]), design["sizing_corner"],
-                list(corners), Path(design["pelgrom"]), str(design["kit"]), rows, start, search)
+                list(corners), Path(design["pelgrom"]), str(design["kit"]), rows, start, search, floors)

@@ -59,7 +59,14 @@ at every corner and compares each prediction with ngspice:
     padim verify sizing/core.toml        # op, loop gain, noise, 200 offset samples and the offset terms
 
 `make verify-check` runs it in CI and fails unless every miss stands in `signoff/pending`. The
-comparison is in `doc/core_verify.md`. The class-AB op-amp is not built yet (see `signoff/pending`).
+comparison is in `doc/core_verify.md`.
+
+The class-AB op-amp has its spec in `specs/classab.toml`. Its output stage's supply floors come
+first:
+
+    padim floors specs/classab.toml      # every path at every corner, and a run of the stage alone where it has no window
+
+They are in `doc/classab.md`; its model and sizing are not built yet (see `signoff/pending`).
 
 ## Tools you need
 

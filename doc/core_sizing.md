@@ -174,6 +174,18 @@ inversion is close to twice the shot noise, and the top sources and mirror mains
 for, and the searched noise is 1.4 % above the first cut's. The noise rows stand in
 `signoff/pending`; the architecture expects this stretch miss at ff_hot.
 
+Three attempts at the noise row are recorded, all from `padim size` on 2026-12-20:
+
+| Attempt | Noise at ss_hot (nV/rtHz) | Supply, most (uA) |
+|---|---|---|
+| first cut | 39.9 | 14.42 |
+| search, shortfall weighed at 10 (the committed sizing) | 38.3 before rounding, 40.4 after | 12.62 |
+| search, shortfall weighed at 100 (the spec with `[search] penalty = 100.0`, not committed) | 38.3 before rounding, 39.8 after | 13.09 |
+
+With ten times the weight the search ends at the same 38.3 nV/rtHz, so no design within its
+bounds comes nearer to the 31.8 row; the rounding to whole fingers, which holds only the rows that
+the search met, moves the noise up by 1.5 to 2 nV/rtHz.
+
 ## Predictions against ngspice
 
 `padim verify sizing/core.toml` writes the sized op-amp as a subcircuit (the bias network with
