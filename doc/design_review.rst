@@ -129,10 +129,16 @@ runs, hand values and planted faults. Every other part is named by its pending k
        21 at 125 C, so the first trial point off the grid ends the run. The class-AB op-amp also
        has no feasible bias at fs -40 C (1.21 V), not only at ss and sf.
      - moderate
-     - Inside the optimiser an off-grid point counts as a violated constraint, each gm/ID is
-       bounded by the range that every corner's table covers, and infeasible corners are named
-       before the search. Direct lookups still raise an error.
-     - ``padim:sizing``
+     - Inside the optimiser a corner without a bias (a point off a table's grid, a solution that
+       does not settle) counts as missing each row by its whole limit, and a device below VDSAT
+       keeps its figures and misses the headroom row. Each device's current density, not its
+       gm/ID, is bounded by the range that every corner's table covers (finding R2 of the second
+       review), and corners without a bias are named before the search. Direct lookups still raise
+       an error.
+     - ``tests/test_search.py::test_corners_without_a_bias_named_before_the_search`` (a first cut
+       whose PMOS cascode leaves the grid at ss_hot and ff_hot) and the search of the core in
+       ``doc/core_sizing.md``. The class-AB op-amp's corners are in ``doc/classab.md``; its
+       search is not built (``padim:sizing``).
    * - 13
      - A true 3 sigma of 2.7 mV is estimated above 3 mV from 40 samples in about a quarter of
        seed sets. A sigma from 40 samples also has a standard error of 11 %, large against the

@@ -166,3 +166,36 @@ def test_rounding_keeps_every_row_that_the_search_met():
               f"{'met' if held else 'missed'} at every corner after rounding")
         if shortfalls[row.figure] == 0:
             assert held, row.figure
+
+
+# Corners without a bias
+
+def test_corners_without_a_bias_named_before_the_search(table_folder, tmp_path):
+    """A first cut whose PMOS cascode leaves the tables' body bias at the hot corners: the search
+    names both before it starts and counts each of their rows as missed by its whole limit"""
+    text = SPEC.read_text()
+    old = "[start.pcas]\nfinger_w = 5.0\nl = 3.0\ngm_id = 16\n"
+    assert text.count(old) == 1
+    path = tmp_path / "core.toml"
+    path.write_text(text.replace(old, old.replace("gm_id = 16", "gm_id = 18")).replace(
+        'pelgrom = "sizing/pelgrom.toml"', f'pelgrom = "{ROOT / "sizing" / "pelgrom.toml"}"')
+        + "\n[search]\niterations = 0\n")
+    spec = specs.load(path)
+    tables = TableCache(table_folder)
+    coefficients = size.Coefficients(spec.pelgrom)
+    first = model.first_cut(spec, tables, log=quiet)
+    lines = []
+    outcome = search.search(model, spec, tables, coefficients, first, 1.5, log=lines.append, workers=1)
+    named = next(line for line in lines if line.startswith("corners without a bias at the start"))
+    print(f"  {named}")
+    assert "ss_hot" in named and "ff_hot" in named and "tt:" not in named
+    problem = search.Problem(model, spec, tables, coefficients, first, model.search_variables(first, spec, tables),
+                             1.5)
+    problem.supply_start = 1.0
+    _, margins, _, results = problem.evaluate(np.zeros(len(problem.names)))
+    for column, corner in enumerate(spec.corners):
+        failed = results[corner].failure is not None
+        assert failed == (corner in ("ss_hot", "ff_hot")), corner
+        if failed:
+            assert np.all(margins[:, column] == search.FAILED)
+    assert outcome.iterations == 0

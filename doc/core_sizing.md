@@ -230,12 +230,13 @@ evaluations of all seven corners (15 a gradient), and took 156 s with one worker
 printout add a few seconds. These times are from runs on this machine on 2026-12-20 with other
 work running.
 
-A fresh clone of main at commit a4216c6 ran `.ci/run` in 2199 s on two cores
-(`env HOME= taskset -c 6,7 bash .ci/run`). The steps that the sizing tool adds took:
+A fresh clone of main at commit 0935b67 (the search) ran `.ci/run` in 2600 s on two cores
+(`env HOME= taskset -c 6,7 bash .ci/run`, with other runs on the other cores). The steps that the
+sizing tool adds took:
 
 | Step | Time on two cores | What it runs |
 |---|---|---|
-| test | 951 s | `make tables-ci` (28 tables: seven corners, both devices, 1 and 5 um) and every test |
-| pelgrom | 293 s | `make pelgrom-check`: 36 runs and the comparison with `sizing/pelgrom.toml` |
-| sizing | 19 s | `make sizing-check`: `padim size specs/core.toml` and the comparison with `sizing/core.toml` |
-| verify | 128 s | `make verify-check`: 18 runs and the comparison with `signoff/pending` |
+| test | 1209 s | `make tables-ci` (28 tables: seven corners, both devices, 1 and 5 um) and every test (pytest 686 s) |
+| pelgrom | 259 s | `make pelgrom-check`: 36 runs and the comparison with `sizing/pelgrom.toml` |
+| sizing | 127 s | `make sizing-check`: `padim size specs/core.toml` (the search included) and the comparison with `sizing/core.toml`, which it equalled |
+| verify | 136 s | `make verify-check`: 18 runs and the comparison with `signoff/pending` |
