@@ -489,3 +489,40 @@ def report(spec, studies, runs, path, command):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
     return path
+
+
+# The translinear loop by hand
+def looked_up_vgs(tables, role, corner, length, current, count, vds=None):
+    """|VGS| of a device of count fingers at a current; a diode (vds None) has VDS = VGS"""
+    density = current / (count * FINGER_W)
+    value = gate(tables, role, corner, length, density, vds if vds is not None else 0.5)
+    if value is None:
+        raise FloorError(f"{role} at {corner}: {density * 1e6:.3g} uA/um is off the tables")
+    if vds is None:
+        for _ in range(3):
+            value = gate(tables, role, corner, length, density, value[0])
+            if value is None:
+                raise FloorError(f"{role} at {corner}: the diode's bias is off the tables")
+    return value[0]
+
+
+def translinear_quiescent(tables, variant, corner, run):
+    """The output pfet's current that the loop VSG(MPO) + VSG(MCP) = VSG(MDP1) + VSG(MDP2) gives,
+    each VSG looked up at the current that the run's bias network sets in the stack and in MCP"""
+    devices = run[0]
+    size = variant.devices
+    mean_p = math.sqrt(size["out_p"][1] * size["control_p"][1])
+    diode_count = fingers(STACK, mean_p)
+    stack = sum(looked_up_vgs(tables, "control_p", corner, size["control_p"][0], devices[name]["id"], diode_count)
+                for name in ("mdp1", "mdp2"))
+    control = looked_up_vgs(tables, "control_p", corner, size["control_p"][0], devices["mcp"]["id"],
+                            fingers(CONTROL, size["control_p"][1]), devices["mcp"]["vds"])
+    vsg = stack - control
+    sign = kit.device(PFET).polarity
+    table = tables.get(PFET, CORNERS[corner], FINGER_W)
+    count = fingers(QUIESCENT, size["out_p"][1])
+    try:
+        density = table.lookup("ID_W", L=size["out_p"][0], VGS=sign * vsg, VDS=sign * devices["mpo"]["vds"], VSB=0.0)
+    except TableError as error:
+        raise FloorError(f"MPO at {corner}: |VGS| {vsg:.3f} V is off the tables: {error}") from None
+    return float(density) * count * FINGER_W, vsg

@@ -146,3 +146,16 @@ def test_leakage_rises_with_temperature(tables):
     print(f"  pfet leakage at VSG = 0, L = 0.5 um: {hot * 1e6:.3g} uA/um at ff_hot, {cold * 1e6:.3g} at ff_cold")
     assert hot > 10 * cold > 0
     assert math.isfinite(hot)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_quiescent_current_from_the_translinear_loop(tables, classic, tmp_path, corner):
+    """VSG(MPO) = VSG(MDP1) + VSG(MDP2) - VSG(MCP), each looked up at the currents that the run's
+    bias network sets, gives the output pfet's current of the op run"""
+    run = floors.run_stage(tables, classic, corner, tmp_path)
+    predicted, vsg = floors.translinear_quiescent(tables, classic, corner, run)
+    devices = run[0]
+    print(f"  {corner}: stack {devices['mdp1']['id'] * 1e6:.3f} uA, MCP {devices['mcp']['id'] * 1e6:.3f} uA; "
+          f"VSG(MPO) {vsg:.4f} V from the loop; quiescent {predicted * 1e6:.3f} uA from the tables, "
+          f"{run[2] * 1e6:.3f} uA in the run")
+    assert predicted == pytest.approx(run[2], rel=0.05)

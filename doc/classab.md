@@ -55,6 +55,16 @@ The tables and runs are in `doc/classab_floors.md`, from
 cores with `taskset -c 0-5`, of which the seven stage runs take a few seconds; the rest is the
 window search over 101 densities at seven corners).
 
+The quiescent current follows from the translinear loop: VSG(MPO) = VSG(MDP1) + VSG(MDP2) -
+VSG(MCP), each looked up at the current that the bias network sets in the stack and in the control
+pfet, gives the output pfet's current. In the classic stage's direct runs this gives 14.70 uA at
+tt against 14.72 uA in the `op` run, and 18.70 uA at ss_hot against 18.67 uA
+(`tests/test_floors.py::test_quiescent_current_from_the_translinear_loop`, values printed in the
+CI log). The design asked for 10 uA, and the weak-inversion rule that the output's density times
+the control's equals the diodes' squared gives 9.9 uA at tt from the run's currents and fingers; the
+lookups also hold each device at its own VDS (the output pfet at 0.6 V, the diodes at their VSG near
+0.33 V), which the rule leaves out.
+
 ## Three variants
 
 | Variant | What changes | Corners without a window | One density at every corner |
