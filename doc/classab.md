@@ -52,8 +52,8 @@ op-amp's loop would. The run prints the quiescent current and every device below
 
 The tables and runs are in `doc/classab_floors.md`, from
 `padim floors specs/classab.toml --report doc/classab_floors.md` on 2026-12-20 (116.5 s on six
-cores with `taskset -c 0-5`, of which the seven stage runs take a few seconds; the rest is the
-window search over 101 densities at seven corners).
+cores with `taskset -c 0-5`, for the window search over 101 densities at seven corners of three
+variants and the seven stage runs).
 
 The quiescent current follows from the translinear loop: VSG(MPO) = VSG(MDP1) + VSG(MDP2) -
 VSG(MCP), each looked up at the current that the bias network sets in the stack and in the control

@@ -110,7 +110,8 @@ Variables are searched as logarithms; gradients are forward differences of 0.1 %
 shared among worker processes, each point's node voltages started from those of the point the
 differences start at. Every number that SLSQP sees is rounded to eight significant digits, and
 numpy's linear algebra runs on one thread, so two runs, with any number of workers, give the same
-sizing: a run with one worker and runs with two and four wrote identical files.
+sizing: runs with one, two and eight workers wrote identical files on this machine, and the run of
+`make sizing-check` in CI on a fresh clone equalled the committed file.
 
 A row that the first cut meets is a hard constraint at every corner. A row that it misses (here the
 noise at ss_hot) gets an elastic slack, one for all corners, weighed at ten times its shortfall as
