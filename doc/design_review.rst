@@ -303,7 +303,8 @@ Its findings are entered here as the parts that they guard are built.
      - ``doc/classab_floors.md`` and ``doc/classab.md`` (from ``padim floors`` on 2026-12-20):
        stack_p needs 1.219 V at ss -40 C and 1.329 V at sf -40 C in the classic stage, fold_p
        1.514 V at ff 125 C, and no variant fits one density at every corner;
-       ``tests/test_floors.py::test_output_path_by_hand`` sums one corner's output path by hand,
+       ``tests/test_floors.py::test_output_path_by_hand`` sums one corner's output path from
+       lookups of its own,
        and ``test_direct_run_agrees_with_the_floors`` holds the stack and fold verdicts against
        direct runs at sf -40 C, ff 125 C and tt.
    * - R2

@@ -423,12 +423,16 @@ def squeezed(devices):
     return sorted(short, key=short.get)
 
 
+def squeezed_text(devices):
+    """The squeezed devices with their slack, or none"""
+    return ", ".join(f"{name} {(devices[name]['vds'] - devices[name]['vdsat']) * 1e3:+.0f} mV"
+                     for name in squeezed(devices)) or "none"
+
+
 def stage_lines(variant, corner, run):
-    devices, nodes, quiescent = run
-    tight = squeezed(devices)
-    shown = ", ".join(f"{name} {(devices[name]['vds'] - devices[name]['vdsat']) * 1e3:+.0f} mV" for name in tight)
+    devices, _, quiescent = run
     return [f"  {variant.name} at {corner}: quiescent {quiescent * 1e6:.2f} uA against {QUIESCENT * 1e6:g} uA "
-            f"designed; below VDSAT + {SLACK * 1e3:.0f} mV: {shown or 'none'}"]
+            f"designed; below VDSAT + {SLACK * 1e3:.0f} mV: {squeezed_text(devices)}"]
 
 
 def floors(spec, tables, work, log=print):
@@ -480,10 +484,7 @@ def report(spec, studies, runs, path, command):
                       "| Corner | Quiescent (uA) | Below VDSAT + 50 mV |", "|---|---|---|"]
             for corner in named:
                 devices, _, quiescent = runs[(variant.name, corner)]
-                tight = squeezed(devices)
-                shown = ", ".join(f"{name} {(devices[name]['vds'] - devices[name]['vdsat']) * 1e3:+.0f} mV"
-                                  for name in tight)
-                lines.append(f"| {corner} | {quiescent * 1e6:.2f} | {shown or 'none'} |")
+                lines.append(f"| {corner} | {quiescent * 1e6:.2f} | {squeezed_text(devices)} |")
             lines.append("")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -491,7 +492,7 @@ def report(spec, studies, runs, path, command):
     return path
 
 
-# The translinear loop by hand
+# The translinear loop from table lookups
 def looked_up_vgs(tables, role, corner, length, current, count, vds=None):
     """|VGS| of a device of count fingers at a current; a diode (vds None) has VDS = VGS"""
     density = current / (count * FINGER_W)

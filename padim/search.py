@@ -181,11 +181,7 @@ class Problem:
 
     def worst(self, z):
         """The least margin of a point without its slacks, its row and its corner"""
-        _, margins, *_ = self.evaluate(z)
-        line, column = np.unravel_index(int(np.argmin(margins)), margins.shape)
-        row_index = int(np.searchsorted(self.offsets, line, side="right")) - 1
-        return float(margins[line, column]), self.rows[row_index].figure, self.spec.corners[column]
-
+        return min((self.worst_of(z, row) for row in self.rows), key=lambda entry: entry[0])
 
     def worst_of(self, z, row):
         """The least margin of one row at a point, its figure and its corner"""
