@@ -8,7 +8,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := input_pair input_chopper feedback_array
 
-.PHONY: all setup layout checks run test tables tables-ci pelgrom pelgrom-check sizing sizing-check verify-check floors plots clean
+.PHONY: all setup layout checks run test tables tables-ci pelgrom pelgrom-check sizing sizing-check verify-check \
+	sizing-classab sizing-classab-check verify-classab floors plots clean
 
 all: layout
 
@@ -61,6 +62,19 @@ sizing-check: setup
 verify-check: setup
 	$(PYTHON) -m padim.cli verify sizing/core.toml --tables $(TABLES) --work build/runs/verify --reuse \
 		--report build/verify/core_verify.md --expect signoff/pending
+
+# Class-AB sizing: the committed file and a rebuild that must equal it (not a CI step, about five
+# minutes on two cores); its predictions against ngspice, a CI step like the core's
+sizing-classab: setup
+	$(PADIM) size specs/classab.toml --tables $(TABLES) --out sizing/classab.toml
+
+sizing-classab-check: setup
+	$(PADIM) size specs/classab.toml --tables $(TABLES) --out build/sizing/classab.toml
+	diff -u sizing/classab.toml build/sizing/classab.toml && echo "sizing: the rebuild equals sizing/classab.toml"
+
+verify-classab: setup
+	$(PYTHON) -m padim.cli verify sizing/classab.toml --tables $(TABLES) --work build/runs/verify_classab --reuse \
+		--report build/verify/classab_verify.md --expect signoff/pending
 
 # Supply floors of the class-AB output stage: the committed page, with a run of the stage alone
 # at each corner that a variant leaves without a density (not a CI step)

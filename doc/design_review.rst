@@ -298,15 +298,20 @@ Its findings are entered here as the parts that they guard are built.
        from the tables, with the window of the output pfet's quiescent density above its leakage,
        for three recorded variants (classic, long_stacks, follows_vt), and runs the output stage
        alone in ngspice at each corner that a variant leaves without a density. The corners stay
-       listed misses (``padim:floors:classab:*``). The floors are printed by their own command, not
-       yet by ``padim size specs/classab.toml``, whose model is not built (``padim:sizing``).
+       listed misses (``padim:floors:classab:*``). ``padim size specs/classab.toml`` prints the
+       same tables before its first cut, and its search may not drop a corner: a corner's rows
+       stay rows of the search whether or not the model biases it.
      - ``doc/classab_floors.md`` and ``doc/classab.md`` (from ``padim floors`` on 2026-12-20):
        stack_p needs 1.219 V at ss -40 C and 1.329 V at sf -40 C in the classic stage, fold_p
        1.514 V at ff 125 C, and no variant fits one density at every corner;
        ``tests/test_floors.py::test_output_path_by_hand`` sums one corner's output path from
        lookups of its own,
        and ``test_direct_run_agrees_with_the_floors`` holds the stack and fold verdicts against
-       direct runs at sf -40 C, ff 125 C and tt.
+       direct runs at sf -40 C, ff 125 C and tt. The sized op-amp (``doc/classab_verify.md``, from
+       ``padim verify sizing/classab.toml`` on 2026-12-20) runs short of headroom where the floors
+       said: ngspice gives -30.7 mV at ss -40 C and -45.1 mV at sf -40 C at the stack's source
+       MSN and -84.9 mV at ff 125 C at the PMOS cascode M4B (``padim:size:classab:slack_mv``,
+       ``padim:verify:classab:slack_mv:*``).
    * - R2
      - A bound on gm/ID by the range of every corner caps the input pair at about 21, the hot
        corners' most. That moves the pair about 3.5 times up in density, takes about 44 mV of the
@@ -331,7 +336,12 @@ Its findings are entered here as the parts that they guard are built.
      - The searched ``sizing/core.toml`` lands on its 60 degree margin (60.4 degrees predicted at
        ff -40 C with 0.5 pF) and ngspice reads 66.8 degrees there; every simulated row but the
        noise at ss_hot and ff_hot is met (``doc/core_verify.md``, from
-       ``padim verify sizing/core.toml`` on 2026-12-20). A spec just past a floor is reported
+       ``padim verify sizing/core.toml`` on 2026-12-20). The class-AB spec carries the same guard
+       band (70 dB and 60 degrees), and ``padim verify sizing/classab.toml`` holds each simulated
+       figure against it: the 59.3 dB that ngspice gives at ff 125 C is listed as a miss
+       (``padim:verify:classab:dc_gain:ff_hot``), and the least simulated margin is 63.5 degrees
+       at ss -40 C with 3 pF against 64.4 predicted (``doc/classab_verify.md``). A spec just past
+       a floor is reported
        with its row and corner (``tests/test_search.py::test_row_past_a_floor_is_named``), and
        a planted verify case past its row is in
        ``tests/test_verify.py::test_misses_at_the_band_edges``.

@@ -51,22 +51,30 @@ class Network:
                 self._stamp(matrix, a, b, -value)
                 self._stamp(matrix, b, a, -value)
 
-    def device(self, drain, gate, source, point):
-        """A transistor whose bulk sits at a rail; point holds magnitudes and the signed charge derivatives
+    def device(self, drain, gate, source, point, bulk=None):
+        """A transistor; point holds magnitudes and the signed charge derivatives
 
-        The drain takes gm (vg - vs) + gds (vd - vs) - gmb vs, the same for either polarity in
-        these magnitudes, and the source gives it back.
+        The drain takes gm (vg - vs) + gds (vd - vs) + gmb (vb - vs), the same for either polarity
+        in these magnitudes, and the source gives it back. The bulk sits at a rail unless a node is
+        given, such as the source of a device in a well of its own; the junctions then go to it.
         """
         gm, gds, gmb = point["GM"], point["GDS"], point["GMB"]
         for row, sign in ((drain, 1.0), (source, -1.0)):
             self._stamp(self.g, row, gate, sign * gm)
             self._stamp(self.g, row, drain, sign * gds)
             self._stamp(self.g, row, source, -sign * (gm + gds + gmb))
+            if bulk is not None:
+                self._stamp(self.g, row, bulk, sign * gmb)
+        junction_d, junction_s = (point["CJD"], point["CJS"]) if bulk is None else (0.0, 0.0)
+        if bulk is not None:
+            self.admittance(drain, bulk, capacitance=point["CJD"])
+            self.admittance(source, bulk, capacitance=point["CJS"])
+
         # Charges: the kit's CGS and CGD are kept as magnitudes of negative derivatives
         charges = {
             gate: {gate: point["CGG"], drain: -point["CGD"], source: -point["CGS"]},
-            drain: {gate: point["CDG"], drain: point["CDD"] + point["CJD"], source: point["CDS"]},
-            source: {gate: point["CSG"], drain: point["CSD"], source: point["CSS"] + point["CJS"]},
+            drain: {gate: point["CDG"], drain: point["CDD"] + junction_d, source: point["CDS"]},
+            source: {gate: point["CSG"], drain: point["CSD"], source: point["CSS"] + junction_s},
         }
         for row, columns in charges.items():
             for column, value in columns.items():

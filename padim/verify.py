@@ -41,13 +41,40 @@ GBW_PROBE = 20e3            # on the single-pole slope, where |T| f is the gain-
 BAND = 0.25
 GROUP_BAND = 0.05
 
-# Devices whose gate takes 1 mV to check each group's offset term
-GROUP_DEVICES = {"pair": "M1B", "top": "M3B", "mirror": "M6B"}
+# Offset step at one gate of each group, in V
 SHIFT = 1e-3
+
+# What a topology module gives padim verify besides its model; bench and measure are optional
+HOOKS = ("TITLE", "PROBE_NODES", "GAIN_NODES", "GROUP_DEVICES", "COMPARED", "passives", "group_referral", "hand_checks")
 
 
 class VerifyError(RuntimeError):
     pass
+
+
+# Topology
+def check_hooks(model):
+    missing = [name for name in HOOKS if not hasattr(model, name)]
+    if missing:
+        raise VerifyError(f"topology {model.__name__} lacks {', '.join(missing)}, which padim verify needs "
+                          f"(it needs {', '.join(HOOKS)})")
+
+
+def input_device(model):
+    """The device whose gate is INP; its gm is gm1"""
+    for device, _, _, _, gate, *_ in model.DEVICES:
+        if gate == "INP":
+            return device
+    raise VerifyError(f"topology {model.__name__} has no device with its gate at INP")
+
+
+def bench_lines(model, spec):
+    """A topology's netlist and .control lines added to the corner deck"""
+    return model.bench(spec) if hasattr(model, "bench") else ([], [])
+
+
+def key_prefix(spec):
+    return f"padim:verify:{spec.name}:"
 
 
 # Netlist
@@ -62,7 +89,7 @@ def subcircuit(model, design, name="core", shifts=None):
             gate = f"{gate}_{device.lower()}"
         lines.append(f"x{device.lower()} {drain} {gate} {source} {bulk} {kit.device(kind).model} "
                      f"w={sizes.finger_w:g} l={sizes.length:g} nf=1 mult={sizes.fingers} m={sizes.fingers}")
-    lines += [f"rz B CZ {design.rz:g}", f"cc CZ OUT {design.cc:g}", ".ends", ""]
+    lines += [*model.passives(design), ".ends", ""]
     return "\n".join(lines)
 
 
@@ -76,7 +103,8 @@ def corner_deck(model, spec, corner, kit_name="sky130A"):
     """op, the open loop broken at DC with each load capacitance, and .noise at one corner"""
     table_corner = kit.corner(spec.table_corner(corner))
     loads = spec.cload
-    lines = [f"core verify at {corner}",
+    netlist, control = bench_lines(model, spec)
+    lines = [f"{spec.name} verify at {corner}",
              f".lib {kit.model_library(kit_name)} {table_corner.process}",
              f".temp {table_corner.temp}",
              ".include core.spice",
@@ -97,12 +125,13 @@ def corner_deck(model, spec, corner, kit_name="sky130A"):
              "lfeed out inn 1e9",
              "cfeed inn drive 1",
              "vdrive drive 0 dc 0 ac 1",
+             *netlist,
              ".control",
              "set num_threads=1",
              "op",
              "let supply_ua = -i(vdd) * 1e6",
              'echo "supply_ua = $&supply_ua"']
-    for node in ("tail", "fa", "fb", "a", "b", "xa", "xb", "pb", "vbn", "vbp", "ibias", "out"):
+    for node in (*model.PROBE_NODES, "ibias", "out"):
         name = f"v_{node}"
         vector = f"v({node})" if node in ("ibias", "out") else f"v(x1.{node})"
         lines += [f"let {name} = {vector}", f'echo "{name} = $&{name}"']
@@ -111,20 +140,26 @@ def corner_deck(model, spec, corner, kit_name="sky130A"):
             name = f"{quantity}_{device.lower()}"
             lines += [f"let {name} = {parameter('x1', device, name, model, quantity)}",
                       f'echo "{name} = $&{name}"']
+    lines += control
+    traces = " ".join(ac_traces(model))
     for index, load in enumerate(loads):
         if index:
             lines.append(f"alter cload {load:g}")
-        lines += [f"ac dec 40 {AC_START:g} {AC_STOP:g}", f"write ac{index}.raw v(out) v(inn) v(x1.b)"]
+        lines += [f"ac dec 40 {AC_START:g} {AC_STOP:g}", f"write ac{index}.raw {traces}"]
     # Drop the earlier plots, so that the noise spectrum lands in noise1
     lines += ["destroy all", f"noise v(out) vcm dec 20 {spec.fchop / 10:g} {spec.fchop * 10:g}", "setplot noise1",
               "write noise.raw inoise_spectrum", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def ac_traces(model):
+    return ["v(out)", "v(inn)"] + [f"v(x1.{node})" for node in model.GAIN_NODES.values()]
+
+
 def sample_deck(spec, first, count, seed, kit_name="sky130A"):
     """Op-amps as unity-gain followers at the sizing corner with mismatch, each its own instance"""
     table_corner = kit.corner(spec.table_corner(spec.sizing_corner))
-    lines = [f"core offset samples {first} to {first + count - 1}, mismatch seed {seed}",
+    lines = [f"{spec.name} offset samples {first} to {first + count - 1}, mismatch seed {seed}",
              f".lib {kit.model_library(kit_name)} {table_corner.process}_mm",
              f".temp {table_corner.temp}",
              f".option seed={seed}",
@@ -145,14 +180,14 @@ def sample_deck(spec, first, count, seed, kit_name="sky130A"):
 def shift_deck(model, spec, kit_name="sky130A"):
     """Followers without mismatch, one plain and one with 1 mV at a device's gate for each group"""
     table_corner = kit.corner(spec.table_corner(spec.sizing_corner))
-    lines = [f"core offset terms at {spec.sizing_corner}, 1 mV at one gate of each group",
+    lines = [f"{spec.name} offset terms at {spec.sizing_corner}, 1 mV at one gate of each group",
              f".lib {kit.model_library(kit_name)} {table_corner.process}",
              f".temp {table_corner.temp}",
              ".include shifts.spice",
              f"vdd vdd 0 {spec.supply:g}",
              f"vcm inp 0 {spec.common_mode:g}",
              f"vhalf half 0 {spec.supply / 2:g}"]
-    names = ["plain"] + list(GROUP_DEVICES)
+    names = ["plain"] + list(model.GROUP_DEVICES)
     for name in names:
         lines += [f"ibias_{name} vdd ibias_{name} {spec.ibias:g}",
                   f"x_{name} inp out_{name} out_{name} ibias_{name} vdd 0 core_{name}",
@@ -166,7 +201,7 @@ def shift_deck(model, spec, kit_name="sky130A"):
 
 def shift_subcircuits(model, design):
     text = subcircuit(model, design, "core_plain")
-    for group, device in GROUP_DEVICES.items():
+    for group, device in model.GROUP_DEVICES.items():
         text += subcircuit(model, design, f"core_{group}", {device: SHIFT})
     return text
 
@@ -288,6 +323,27 @@ def noise_at(frequency, spectrum, at):
     return float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(spectrum)))
 
 
+def least_slack(model, values):
+    """The least |VDS| - VDSAT in mV of an op run, and its device
+
+    The devices that work in triode by design are left out, as the model leaves them out.
+    """
+    slack = {row[0]: abs(values[f"vds_{row[0].lower()}"]) - abs(values[f"vdsat_{row[0].lower()}"])
+             for row in model.DEVICES if row[0] not in getattr(model, "TRIODE", ())}
+    least = min(slack, key=slack.get)
+    return slack[least] * 1e3, least
+
+
+def bench_figures(model, values, name):
+    """The figures of a topology's own benches from a run's printed values"""
+    if not hasattr(model, "measure"):
+        return {}
+    try:
+        return model.measure(values)
+    except KeyError as error:
+        raise VerifyError(f"run {name} printed no {error}") from None
+
+
 def simulated_corner(model, spec, run):
     """Figures of one corner's run, in the units the table compares"""
     figures = {}
@@ -298,16 +354,13 @@ def simulated_corner(model, spec, run):
     if missing:
         raise VerifyError(f"run {run.name} printed no {', '.join(missing[:4])}")
     figures["supply_ua"] = values["supply_ua"]
-    slack = {row[0]: abs(values[f"vds_{row[0].lower()}"]) - abs(values[f"vdsat_{row[0].lower()}"])
-             for row in model.DEVICES}
-    least = min(slack, key=slack.get)
-    figures["slack_mv"] = slack[least] * 1e3
-    figures["slack_device"] = least
-    figures["gm1_us"] = values["gm_m1b"] * 1e6
+    figures["slack_mv"], figures["slack_device"] = least_slack(model, values)
+    figures["gm1_us"] = values[f"gm_{input_device(model).lower()}"] * 1e6
+    figures.update(bench_figures(model, values, run.name))
     figures["op"] = values
 
     for index, load in enumerate(spec.cload):
-        frequency, traces = read_trace(run.folder / f"ac{index}.raw", ["v(out)", "v(inn)", "v(x1.b)"])
+        frequency, traces = read_trace(run.folder / f"ac{index}.raw", ac_traces(model))
         loop = -traces["v(out)"] / traces["v(inn)"]
         measured = loop_figures(frequency, loop)
         key = model.load_key(load)
@@ -316,25 +369,14 @@ def simulated_corner(model, spec, run):
         if index == 0:
             figures["dc_gain"] = measured["dc_gain"]
             figures["gbw_mhz"] = measured["gbw_hz"] / 1e6
-            figures["a1"] = float(abs(traces["v(x1.b)"][0] / traces["v(inn)"][0]))
+            for figure, node in model.GAIN_NODES.items():
+                figures[figure] = float(abs(traces[f"v(x1.{node})"][0] / traces["v(inn)"][0]))
     frequency, traces = read_trace(run.folder / "noise.raw", ["inoise_spectrum"])
     figures["noise_nv"] = noise_at(frequency, traces["inoise_spectrum"], spec.fchop) * 1e9
     return figures
 
 
 # Comparison
-COMPARED = (
-    # figure, predicted figure, how the prediction turns into the compared unit, unit
-    ("dc_gain", "dc_gain_db", lambda db: 10 ** (db / 20), "V/V"),
-    ("a1", "a1_db", lambda db: 10 ** (db / 20), "V/V"),
-    ("gbw_mhz", "gbw_mhz", None, "MHz"),
-    ("gm1_us", "gm1_us", None, "uS"),
-    ("noise_nv", "noise_nv", None, "nV/rtHz"),
-    ("supply_ua", "supply_ua", None, "uA"),
-    ("slack_mv", "slack_mv", None, "mV"),
-)
-
-
 @dataclass
 class Line:
     figure: str
@@ -367,7 +409,7 @@ def compare(model, spec, predictions, simulated, offset):
     for corner in spec.corners:
         result = predictions[corner]
         sim = simulated[corner]
-        compared = list(COMPARED)
+        compared = list(model.COMPARED)
         for load in spec.cload:
             key = model.load_key(load)
             compared += [(f"pm_deg_{key}", f"pm_deg_{key}", None, "deg"),
@@ -402,8 +444,8 @@ def table(lines):
     return out
 
 
-def pending_key(line):
-    return f"padim:verify:core:{line.figure}:{line.corner}"
+def pending_key(line, prefix):
+    return f"{prefix}{line.figure}:{line.corner}"
 
 
 def misses(lines):
@@ -411,14 +453,14 @@ def misses(lines):
     return [line for line in lines if not line.within or line.meets_spec is False]
 
 
-def expected_rows(path):
-    """The padim:verify rows of a pending list, keyed by their key"""
+def expected_rows(path, prefix):
+    """The rows of a pending list under a key prefix, keyed by their key"""
     path = Path(path)
     if not path.is_file():
         raise VerifyError(f"pending list {path} does not exist")
     rows = {}
     for line in path.read_text().splitlines():
-        if line.strip().startswith("padim:verify:core:"):
+        if line.strip().startswith(prefix):
             key = line.split()[0]
             rows[key] = line
     return rows
@@ -428,10 +470,16 @@ def expected_rows(path):
 def verify(sizing_path, tables_folder, work_dir, workers=1, kit_name="sky130A", reuse=False, samples=SAMPLES,
            log=print):
     start = time.monotonic()
-    model = topology("folded_cascode")
+
+    # Read the topology before the devices, and hold the spec to it
+    name = sizing.read_topology(sizing_path)
+    model = topology(name)
+    check_hooks(model)
     design, spec_path = sizing.read_sizing(sizing_path, model)
     spec = specs.load(spec_path)
-    model = topology(spec.topology)
+    if spec.topology != name:
+        raise VerifyError(f"sizing file {sizing_path} holds a {name} design, but its spec {spec_path} is for "
+                          f"{spec.topology}")
     kit.kit_path(kit_name)
 
     # Predict again from the sizes with the current code and tables
@@ -474,7 +522,7 @@ def verify(sizing_path, tables_folder, work_dir, workers=1, kit_name="sky130A", 
     offset = statistics.stdev(offsets)
     terms = by_name["terms"].figures
     plain = terms["out_mv_plain"][0]
-    shifts = {group: abs(terms[f"out_mv_{group}"][0] - plain) / (SHIFT * 1e3) for group in GROUP_DEVICES}
+    shifts = {group: abs(terms[f"out_mv_{group}"][0] - plain) / (SHIFT * 1e3) for group in model.GROUP_DEVICES}
 
     lines = compare(model, spec, predictions, simulated, offset)
     return Report(spec, model, design, predictions, simulated, offsets, offset, shifts, lines,
@@ -498,12 +546,13 @@ class Report:
     def group_lines(self):
         """Each group's offset term alone: simulated gm/gm1 against the model's"""
         result = self.predictions[self.spec.sizing_corner]
+        first = input_device(self.model)
         out = []
-        for group, device in GROUP_DEVICES.items():
+        for group, device in self.model.GROUP_DEVICES.items():
             predicted = None
             if not result.failure:
-                referral = 1 / result.figures["folding_share"] if group == "mirror" else 1.0
-                predicted = result.points[device]["GM"] / result.points["M1B"]["GM"] * referral
+                referral = self.model.group_referral(group, result.figures)
+                predicted = result.points[device]["GM"] / result.points[first]["GM"] * referral
             simulated = self.shifts[group]
             ratio = simulated / predicted if predicted else None
             out.append((group, device, predicted, simulated, ratio,
@@ -515,21 +564,8 @@ class Report:
         checks = []
         for corner in self.spec.corners:
             sim = self.simulated[corner]
-            values = sim["op"]
-            # The folding node passes the share of the pair's current that the cascode takes, and
-            # the second stage holds node B at A2 / (1 + A2) of the ideal Miller integrator
-            cascode = values["gm_m4b"] + values["gmbs_m4b"]
-            share = cascode / (cascode + values["gds_m3b"] + values["gds_m1b"])
-            second = values["gm_m7"] / (values["gds_m7"] + values["gds_m8"] + 1 / self.spec.rload)
-            gbw = values["gm_m1b"] / (2 * math.pi * self.design.cc) * share * second / (1 + second) / 1e6
-            checks.append(("gbw_mhz", corner, gbw, sim["gbw_mhz"]))
-            below = 1 / (values["gds_m3b"] + values["gds_m1b"])
-            r_up = (1 + (values["gm_m4b"] + values["gmbs_m4b"]) / values["gds_m4b"]) * below + 1 / values["gds_m4b"]
-            r_down = (1 + (values["gm_m5b"] + values["gmbs_m5b"]) / values["gds_m5b"]) / values["gds_m6b"] \
-                + 1 / values["gds_m5b"]
-            a1 = values["gm_m1b"] * share * r_up * r_down / (r_up + r_down)
-            a2 = values["gm_m7"] / (values["gds_m7"] + values["gds_m8"] + 1 / self.spec.rload)
-            checks.append(("dc_gain", corner, a1 * a2, sim["dc_gain"]))
+            for figure, hand, simulated in self.model.hand_checks(self.spec, self.design, sim["op"], sim):
+                checks.append((figure, corner, hand, simulated))
         return checks
 
 
@@ -551,11 +587,12 @@ def printout(report):
     lines += ["", f"{within} of {len(report.lines)} predictions within 25 %, {close} within 10 %; offset sigma "
               f"{report.offset_sigma:.4f} mV over {len(report.offsets)} samples; {len(report.runs)} runs in "
               f"{report.seconds:.1f} s"]
+    prefix = key_prefix(report.spec)
     for line in misses(report.lines):
-        lines.append(f"miss: {pending_key(line)} {describe_miss(line)}")
+        lines.append(f"miss: {pending_key(line, prefix)} {describe_miss(line)}")
     for group, device, predicted, simulated, ratio, within in report.group_lines():
         if not within:
-            lines.append(f"miss: padim:verify:core:term_{group}:{report.spec.sizing_corner} gm/gm1 of {device} "
+            lines.append(f"miss: {prefix}term_{group}:{report.spec.sizing_corner} gm/gm1 of {device} "
                          f"simulated {simulated:.4f} against {predicted} predicted")
     return lines
 
@@ -572,9 +609,10 @@ def describe_miss(line):
 
 def against_pending(report, path):
     """Misses without a row and rows without a miss, each a problem"""
-    rows = expected_rows(path)
-    keys = {pending_key(line) for line in misses(report.lines)}
-    keys |= {f"padim:verify:core:term_{group}:{report.spec.sizing_corner}"
+    prefix = key_prefix(report.spec)
+    rows = expected_rows(path, prefix)
+    keys = {pending_key(line, prefix) for line in misses(report.lines)}
+    keys |= {f"{prefix}term_{group}:{report.spec.sizing_corner}"
              for group, _, _, _, _, within in report.group_lines() if not within}
     problems = [f"{key} misses but has no row in {path}" for key in sorted(keys - set(rows))]
     problems += [f"{key} stands in {path} but nothing misses there" for key in sorted(set(rows) - keys)]
@@ -582,7 +620,7 @@ def against_pending(report, path):
 
 
 def write_report(report, path, sizing_path):
-    out = ["# Core op-amp predictions against ngspice", "",
+    out = [f"# {report.model.TITLE} predictions against ngspice", "",
            f"Generated by `padim verify {sizing_path} --report {path}` (padim/verify.py). Do not edit.", "",
            "| Figure | Corner | Predicted | Simulated | Ratio | Within 25 % | Spec row | Spec |",
            "|---|---|---|---|---|---|---|---|"]

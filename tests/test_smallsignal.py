@@ -161,3 +161,30 @@ def test_floating_node_is_refused():
 def test_undriven_network_is_refused():
     network = Network(["IN"], grounds=("VSS",))
     refused(NetworkError, lambda: network.response(np.array([1.0]), "IN"), "no node is driven")
+
+
+# Devices in wells of their own
+
+@pytest.mark.parametrize("own_well", [False, True])
+def test_follower_body_effect_with_bulk_at_rail_or_source(own_well):
+    """A source follower into a resistor: gm / (gm + gmb + gds + G) with its bulk at the rail, and
+    gm / (gm + gds + G) with its bulk tied to its source"""
+    gm, gmb, gds, load = 40e-6, 8e-6, 1e-6, 10e-6
+    network = Network(["G", "S"], grounds=("VDD", "VSS"))
+    network.device("VDD", "G", "S", point(gm, gds, gmb), bulk="S" if own_well else None)
+    network.admittance("S", "VSS", conductance=load)
+    network.drive("G")
+    gain = network.response([1.0], "S")[0].real
+    hand = gm / (gm + gds + load + (0.0 if own_well else gmb))
+    print(f"  bulk at {'source' if own_well else 'rail'}: {gain:.6f} against {hand:.6f} by hand")
+    assert gain == pytest.approx(hand, rel=1e-9)
+
+
+def test_junctions_go_to_a_bulk_node():
+    """With the bulk at the source, the source junction is shorted and the drain junction sits
+    between drain and source"""
+    network = Network(["D", "S"], grounds=("G", "VSS"))
+    network.device("D", "G", "S", point(CJD=1e-12, CJS=5e-12), bulk="S")
+    assert network.c[network.index["D"], network.index["D"]] == pytest.approx(1e-12)
+    assert network.c[network.index["D"], network.index["S"]] == pytest.approx(-1e-12)
+    assert network.c[network.index["S"], network.index["S"]] == pytest.approx(1e-12)

@@ -5,7 +5,7 @@ import math
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
-from types import SimpleNamespace
+from types import ModuleType, SimpleNamespace
 
 import numpy as np
 import pytest
@@ -547,7 +547,7 @@ def pending_report(shifts, lines):
     """A report of fabricated lines and group terms at tt"""
     points = {"M1B": {"GM": 80e-6}, "M3B": {"GM": 40e-6}, "M6B": {"GM": 22.5e-6}}
     predictions = {CORNER: SimpleNamespace(failure=None, figures={"folding_share": 0.9}, points=points)}
-    spec = SimpleNamespace(sizing_corner=CORNER)
+    spec = SimpleNamespace(name="core", sizing_corner=CORNER)
     return Report(spec, model, None, predictions, {}, [], 0.0, shifts, lines, 0.0)
 
 
@@ -588,6 +588,17 @@ def test_against_pending(tmp_path):
     assert problems == [f"padim:verify:core:noise_nv:ss_hot stands in {pending} but nothing misses there"]
 
     refused(VerifyError, lambda: verify.against_pending(report, tmp_path / "absent"), "does not exist")
+
+
+def test_topology_without_a_hook_refused():
+    verify.check_hooks(model)
+    print(f"  {model.__name__}: every hook of padim verify present")
+
+    # Take one hook away from a copy of the core's module
+    lacking = ModuleType("padim.topology.lacking")
+    lacking.__dict__.update({name: value for name, value in vars(model).items()
+                             if not name.startswith("__") and name != "hand_checks"})
+    refused(VerifyError, lambda: verify.check_hooks(lacking), "padim.topology.lacking", "hand_checks")
 
 
 # Reuse of finished runs

@@ -1,8 +1,8 @@
 """Sizing models of the op-amps"""
 
-from padim.topology import folded_cascode
+from padim.topology import classab, folded_cascode
 
-TOPOLOGIES = {"folded_cascode": folded_cascode}
+TOPOLOGIES = {"folded_cascode": folded_cascode, "classab": classab}
 
 
 def topology(name):

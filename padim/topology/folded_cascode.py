@@ -35,6 +35,7 @@ DEVICES = (
     ("MB7", "vbp", "pfet_01v8_lvt", "VBP", "VBP", "VDD", "VDD"),
 )
 PORTS = ("INP", "INN", "OUT", "IBIAS", "VDD", "VSS")
+TITLE = "Core op-amp"
 GROUPS = tuple(dict.fromkeys(group for _, group, *_ in DEVICES))
 
 # Mirror families share finger width and L with their reference, the first group of each
@@ -53,8 +54,9 @@ CURRENTS = {
 }
 BRANCHES = ("i_pair", "i_cascode", "i_stage2", "i_bias_p", "i_vbn", "i_vbp")
 
-# Groups whose mismatch moves the input offset
-OFFSET_GROUPS = ("pair", "top", "mirror")
+# Groups whose mismatch moves the input offset, with the device of each whose gate takes 1 mV in
+# padim verify to check its term
+GROUP_DEVICES = {"pair": "M1B", "top": "M3B", "mirror": "M6B"}
 
 # Devices whose thermal noise is counted, a pair of each
 NOISE_GROUPS = ("pair", "top", "mirror")
@@ -170,8 +172,27 @@ def first_cut(spec, tables, log=print):
         log(f"  {group:9} {finger_w:g} um / {length:g} um x {fingers} from gm/ID {gm_id:g} "
             f"({density * 1e6:.4g} uA/um at |VGS| {abs(vgs):.3f} V)")
 
-    # Mirror families in whole fingers
-    for family, members in FAMILIES.items():
+    family_fingers(FAMILIES, sizes, currents, log)
+
+    design = Design(sizes, start_number(start, "cc"), 0.0, dict(branches, ibias=spec.ibias))
+
+    # Nulling resistor as a multiple of 1/gm2 at the sizing corner
+    factor = start_number(start, "rz_gm")
+    try:
+        design.rz = nulling_resistor(design, spec, tables, factor, whole=True)
+    except CornerFailure as failure:
+        raise ModelError(f"the first cut has no bias at the sizing corner {spec.sizing_corner}: {failure}") from None
+    log(f"  Cc {design.cc * 1e12:g} pF, Rz {design.rz / 1e3:g} kOhm ({factor:g} / gm2 at {spec.sizing_corner})")
+    return design
+
+
+def family_fingers(families, sizes, currents, log=print):
+    """Each mirror family in whole fingers from the one group of it that [start] sizes
+
+    The reference takes the family's shape and the count that lets every member round within 5 %
+    of its current, and the members take whole fingers in the ratio of their currents.
+    """
+    for family, members in families.items():
         anchors = [member for member in members if member in sizes]
         if len(anchors) != 1:
             raise ModelError(f"[start] must size exactly one group of the {family} family "
@@ -194,17 +215,6 @@ def first_cut(spec, tables, log=print):
             ratio = fingers / count * currents[reference] / currents[member]
             log(f"  {member:9} {shape.finger_w:g} um / {shape.length:g} um x {fingers}, mirrored from "
                 f"{reference} x {count} ({ratio:.3f} of its design current)")
-
-    design = Design(sizes, start_number(start, "cc"), 0.0, dict(branches, ibias=spec.ibias))
-
-    # Nulling resistor as a multiple of 1/gm2 at the sizing corner
-    factor = start_number(start, "rz_gm")
-    try:
-        design.rz = nulling_resistor(design, spec, tables, factor, whole=True)
-    except CornerFailure as failure:
-        raise ModelError(f"the first cut has no bias at the sizing corner {spec.sizing_corner}: {failure}") from None
-    log(f"  Cc {design.cc * 1e12:g} pF, Rz {design.rz / 1e3:g} kOhm ({factor:g} / gm2 at {spec.sizing_corner})")
-    return design
 
 
 def reference_fingers(ideal, ratios, tolerance=0.05):
@@ -465,12 +475,8 @@ def solve(design, spec, corner, tables, guess=None):
                 nodes["A"] = biaser.gate(n, sizes["mirror"], cascode, nodes["XA"], 0, "M6A", nodes["A"])
 
         # Stop when no node moves, and damp a solution that keeps swinging
-        change = max(abs(nodes[name] - old[name]) for name in nodes)
-        if change < SETTLE_V:
+        if settled(nodes, old, sweep):
             break
-        if sweep >= DAMP_AFTER:
-            for name in nodes:
-                nodes[name] = old[name] + DAMPING * (nodes[name] - old[name])
     else:
         moving = sorted((name for name in nodes if abs(nodes[name] - old[name]) >= SETTLE_V),
                         key=lambda name: -abs(nodes[name] - old[name]))
@@ -503,6 +509,54 @@ def device_bias(name, device, drain, gate, source, bulk, nodes):
             sign * (nodes[source] - nodes[bulk]))
 
 
+def device_points(biaser, devices, sizes, nodes):
+    """The operating point of every device at its node voltages, with its bias and slack"""
+    points = {}
+    for name, group, device, drain, gate, source, bulk in devices:
+        vgs, vds, vsb = device_bias(name, device, drain, gate, source, bulk, nodes)
+        if vds <= 0:
+            raise CornerFailure(f"{name} has |VDS| {vds:.3f} V")
+        point = biaser.point(device, sizes[group], vgs, vds, vsb, name)
+        point.update(VGS_BIAS=vgs, VDS_BIAS=vds, VSB_BIAS=vsb, SLACK=vds - abs(point["VDSAT"]))
+        points[name] = point
+    return points
+
+
+def fold_resistances(points):
+    """Output resistances of the fold's B side up and down, and the share of the pair's current
+    that the PMOS cascode passes from the folding node"""
+    m1, m3, m4, m5, m6 = (points[name] for name in ("M1B", "M3B", "M4B", "M5B", "M6B"))
+    below_p = 1 / (m3["GDS"] + m1["GDS"])
+    r_up = (1 + (m4["GM"] + m4["GMB"]) / m4["GDS"]) * below_p + 1 / m4["GDS"]
+    r_down = (1 + (m5["GM"] + m5["GMB"]) / m5["GDS"]) / m6["GDS"] + 1 / m5["GDS"]
+    cascode = m4["GM"] + m4["GMB"] + m4["GDS"]
+    share = cascode / (cascode + m3["GDS"] + m1["GDS"])
+    return r_up, r_down, share
+
+
+def offset_terms(pelgrom, kinds, offset_devices, sizes, points, referral, temp):
+    """Each group's input offset sigma in mV at its own gm/ID, referred through gm / gm1"""
+    gm1 = points["M1B"]["GM"]
+    terms = {}
+    for group, name in offset_devices.items():
+        a_vt, a_beta, rho = pelgrom(kinds[group], temp)
+        point = points[name]
+        sigma = mismatch.vgs_sigma(a_vt, a_beta, rho, point["GM"] / point["ID"], sizes[group].area)
+        terms[f"offset_{group}_mv"] = sigma * point["GM"] / gm1 * referral[group] * 1e3
+    return terms
+
+
+def settled(nodes, old, sweep, names=None):
+    """Whether no node moved in a sweep; a solution that keeps swinging is damped"""
+    names = list(names or nodes)
+    if max(abs(nodes[name] - old[name]) for name in names) < SETTLE_V:
+        return True
+    if sweep >= DAMP_AFTER:
+        for name in names:
+            nodes[name] = old[name] + DAMPING * (nodes[name] - old[name])
+    return False
+
+
 # Figures of one corner
 def figures(design, spec, corner, tables, pelgrom, guess=None):
     """Every predicted figure of one corner, or the reason that it has none"""
@@ -515,15 +569,8 @@ def figures(design, spec, corner, tables, pelgrom, guess=None):
     result.nodes, result.currents = nodes, currents
 
     # Operating point of every device at its node voltages
-    points = {}
     try:
-        for name, group, device, drain, gate, source, bulk in DEVICES:
-            vgs, vds, vsb = device_bias(name, device, drain, gate, source, bulk, nodes)
-            if vds <= 0:
-                raise CornerFailure(f"{name} has |VDS| {vds:.3f} V")
-            point = biaser.point(device, design.sizes[group], vgs, vds, vsb, name)
-            point.update(VGS_BIAS=vgs, VDS_BIAS=vds, VSB_BIAS=vsb, SLACK=vds - abs(point["VDSAT"]))
-            points[name] = point
+        points = device_points(biaser, DEVICES, design.sizes, nodes)
     except CornerFailure as failure:
         result.failure = str(failure)
         return result
@@ -538,12 +585,8 @@ def figures(design, spec, corner, tables, pelgrom, guess=None):
     gm1 = m1["GM"]
 
     # Gain, with the share of the pair's current that the cascode passes from the folding node
-    below_p = 1 / (m3["GDS"] + m1["GDS"])
-    r_up = (1 + (m4["GM"] + m4["GMB"]) / m4["GDS"]) * below_p + 1 / m4["GDS"]
-    r_down = (1 + (m5["GM"] + m5["GMB"]) / m5["GDS"]) / m6["GDS"] + 1 / m5["GDS"]
+    r_up, r_down, share = fold_resistances(points)
     r_out1 = r_up * r_down / (r_up + r_down)
-    cascode = m4["GM"] + m4["GMB"] + m4["GDS"]
-    share = cascode / (cascode + m3["GDS"] + m1["GDS"])
     a1 = gm1 * share * r_out1
     g_out2 = m7["GDS"] + m8["GDS"] + 1 / spec.rload
     a2 = m7["GM"] / g_out2
@@ -567,14 +610,8 @@ def figures(design, spec, corner, tables, pelgrom, guess=None):
     # node as the pair's does, but a mirror main's reaches node B whole, so it takes the share.
     temp = kit.corner(spec.table_corner(corner)).temp
     referral = {"pair": 1.0, "top": 1.0, "mirror": 1 / share}
-    terms = {}
-    for group in OFFSET_GROUPS:
-        name = {"pair": "M1B", "top": "M3B", "mirror": "M6B"}[group]
-        device = dict((row[0], row[2]) for row in DEVICES)[name]
-        a_vt, a_beta, rho = pelgrom(device, temp)
-        point = points[name]
-        sigma = mismatch.vgs_sigma(a_vt, a_beta, rho, point["GM"] / point["ID"], design.sizes[group].area)
-        terms[f"offset_{group}_mv"] = sigma * point["GM"] / gm1 * referral[group] * 1e3
+    kinds = dict((row[1], row[2]) for row in DEVICES)
+    terms = offset_terms(pelgrom, kinds, GROUP_DEVICES, design.sizes, points, referral, temp)
     offset = math.sqrt(sum(value ** 2 for value in terms.values()))
 
     # Thermal noise of the pair, the top sources and the mirror mains, referred to the input
@@ -684,3 +721,55 @@ def thermal_current_noise(biaser, device, sizes, point):
 
 
 NOISE_CURVES = {}
+
+
+# Hooks of padim verify
+PROBE_NODES = ("tail", "fa", "fb", "a", "b", "xa", "xb", "pb", "vbn", "vbp")
+
+# Internal node of each stage gain, read against INN
+GAIN_NODES = {"a1": "b"}
+
+def from_decibels(db):
+    return 10 ** (db / 20)
+
+
+COMPARED = (
+    # figure, predicted figure, how the prediction turns into the compared unit, unit
+    ("dc_gain", "dc_gain_db", from_decibels, "V/V"),
+    ("a1", "a1_db", from_decibels, "V/V"),
+    ("gbw_mhz", "gbw_mhz", None, "MHz"),
+    ("gm1_us", "gm1_us", None, "uS"),
+    ("noise_nv", "noise_nv", None, "nV/rtHz"),
+    ("supply_ua", "supply_ua", None, "uA"),
+    ("slack_mv", "slack_mv", None, "mV"),
+)
+
+
+def passives(design):
+    return [f"rz B CZ {design.rz:g}", f"cc CZ OUT {design.cc:g}"]
+
+
+def group_referral(group, figures):
+    """A group's offset term over its gm/gm1: a mirror main's current reaches node B whole"""
+    return 1 / figures["folding_share"] if group == "mirror" else 1.0
+
+
+def hand_checks(spec, design, values, simulated):
+    """Gain-bandwidth product and DC gain from a corner's op run, each with its simulated value
+
+    The folding node passes the share of the pair's current that the cascode takes, and the second
+    stage holds node B at A2 / (1 + A2) of the ideal Miller integrator.
+    """
+    cascode = values["gm_m4b"] + values["gmbs_m4b"]
+    share = cascode / (cascode + values["gds_m3b"] + values["gds_m1b"])
+    second = values["gm_m7"] / (values["gds_m7"] + values["gds_m8"] + 1 / spec.rload)
+    gbw = values["gm_m1b"] / (2 * math.pi * design.cc) * share * second / (1 + second) / 1e6
+
+    # First stage into both cascodes, second stage into its load
+    below = 1 / (values["gds_m3b"] + values["gds_m1b"])
+    r_up = (1 + (values["gm_m4b"] + values["gmbs_m4b"]) / values["gds_m4b"]) * below + 1 / values["gds_m4b"]
+    r_down = (1 + (values["gm_m5b"] + values["gmbs_m5b"]) / values["gds_m5b"]) / values["gds_m6b"] \
+        + 1 / values["gds_m5b"]
+    a1 = values["gm_m1b"] * share * r_up * r_down / (r_up + r_down)
+    a2 = values["gm_m7"] / (values["gds_m7"] + values["gds_m8"] + 1 / spec.rload)
+    return [("gbw_mhz", gbw, simulated["gbw_mhz"]), ("dc_gain", a1 * a2, simulated["dc_gain"])]

@@ -61,12 +61,15 @@ at every corner and compares each prediction with ngspice:
 `make verify-check` runs it in CI and fails unless every miss stands in `signoff/pending`. The
 comparison is in `doc/core_verify.md`.
 
-The class-AB op-amp has its spec in `specs/classab.toml`. Its output stage's supply floors come
-first:
+The class-AB op-amp has its spec in `specs/classab.toml` and is sized and verified the same way:
 
     padim floors specs/classab.toml      # every path at every corner, and a run of the stage alone where it has no window
+    padim size specs/classab.toml        # the floors, first cut, search and sizing/classab.toml
+    padim verify sizing/classab.toml     # as for the core, with the output current held at 0.9 V and 0.3 V
 
-They are in `doc/classab.md`; its model and sizing are not built yet (see `signoff/pending`).
+`make verify-classab` runs the verify in CI; the class-AB sizing rebuild (`make sizing-classab-check`)
+is not a CI step. The model, the sizing, the comparison with Table 4.4 of the book and the misses
+are in `doc/classab.md`, the comparison with ngspice in `doc/classab_verify.md`.
 
 ## Tools you need
 

@@ -2,30 +2,193 @@
 
 The second proof of release 1 is the NMOS-input class-AB op-amp of High Temperature Electronics
 Design for Aero Engine Controls and Health Monitoring, section 4.1.3 (its Figure 4.4 and Table
-4.4), redesigned for 1.2 V. `specs/classab.toml` holds its rows; this page holds the first step, the
-supply floors of its output stage. The sizing model, `padim size specs/classab.toml` and
-`padim verify` of this op-amp are not built yet (`padim:sizing` and `padim:verify` in
-`signoff/pending`).
+4.4), redesigned for 1.2 V on nfet_01v8_lvt and pfet_01v8_lvt. padim models it from the lookup
+tables at every corner, sizes it and compares its predictions with ngspice:
 
-## Specification
+    padim size specs/classab.toml          # or `make sizing-classab`; writes sizing/classab.toml
+    padim verify sizing/classab.toml       # or `make verify-classab`; the table in doc/classab_verify.md
+    padim floors specs/classab.toml        # or `make floors`; the floors with runs of the stage alone
 
-| Row | Limit | In the search |
+`padim size` prints the supply floors of the output stage for each variant of the spec before it
+makes the first cut, then searches, rounds to whole fingers and writes the sizing. CI runs
+`make verify-classab`, which simulates the committed sizing at every corner and fails when a
+miss has no row in `signoff/pending`. CI does not rebuild the class-AB sizing: the rebuild takes
+about five minutes on two cores, and CI already uses about 47 of its 60 minutes. `make
+sizing-classab-check` rebuilds it and compares, and `tests/test_classab.py` holds the committed
+predictions at tt against the model.
+
+## Circuit
+
+| Device | Group | Drain | Gate | Source | Bulk | Role |
+|---|---|---|---|---|---|---|
+| M1A, M1B | pair | FA, FB | INN, INP | TAIL | VSS | NMOS input pair |
+| MT | tail | TAIL | IBIAS | VSS | VSS | tail source |
+| M3A, M3B | top | FA, FB | PB | VDD | VDD | PMOS current sources at the folding nodes |
+| M4A, M4B | pcas | A, XP | VBP | FA, FB | VDD | PMOS cascodes; XP is the gate of the output pfet |
+| M5A, M5B | ncas | A, YN | VBN | XA, XB | VSS | NMOS cascodes; YN is the gate of the output nfet |
+| M6A, M6B | mirror | XA, XB | A | VSS | VSS | mirror mains, A the diode node |
+| MCP | control_p | YN | GP | XP | XP | class-AB control pfet, in a well of its own |
+| MCN | control_n | XP | GN | YN | YN | class-AB control nfet, in a deep n-well of its own |
+| MPO | out_p | OUT | XP | VDD | VDD | PMOS common-source output |
+| MNO | out_n | OUT | YN | VSS | VSS | NMOS common-source output |
+| MDP1, MDP2 | diode_p | D1, GP | D1, GP | VDD, D1 | VDD, D1 | the pfet diodes that hold GP |
+| MSN | stack_n | GP | IBIAS | VSS | VSS | the nfet source of that stack |
+| MDN1, MDN2 | diode_n | E1, GN | E1, GN | VSS, E1 | VSS, E1 | the nfet diodes that hold GN |
+| MSP | stack_p | GN | PB | VDD | VDD | the pfet source of that stack |
+| MB1 | bias_n | IBIAS | IBIAS | VSS | VSS | diode of the 5 uA reference |
+| MB2, MB3 | bias_pn, bias_p | PB | IBIAS, PB | VSS, VDD | VSS, VDD | PB diode and the branch that feeds it |
+| MB4, MB5, MB8 | vbn_src, vbn, vbn_low | VBN, VBN, VBNS | PB, VBN, VBN | VDD, VBNS, VSS | | NMOS cascode bias |
+| MB6, MB7, MB9 | vbp_sink, vbp, vbp_low | VBP, VBP, VBPS | IBIAS, VBP, VBP | VSS, VBPS, VDD | | PMOS cascode bias |
+
+The fold's B side drives both output gates. Its PMOS cascode feeds XP, its NMOS cascode draws from
+YN, and the control devices MCP and MCN in parallel between XP and YN carry the cascode current
+from one gate to the other. Their gates are held at VDD - VSG(MDP1) - VSG(MDP2) and at
+VGS(MDN1) + VGS(MDN2), so the loop VSG(MPO) + VSG(MCP) = VSG(MDP1) + VSG(MDP2) (and its nfet image)
+sets the quiescent current of the output devices. Each cascode gate comes from a two-device bias in
+the manner of the book's simplified Sooch mirror: a diode (MB5, MB7) with a device of the same gate
+in triode below it (MB8, MB9), so that the cascode's source sits near the triode device's VDS
+above its rail. The book draws three devices there. Miller compensation runs through the
+cascodes: Cc in series with Rz from OUT to FB and again from OUT to XB.
+
+The control devices and the upper diode of each stack sit in wells of their own tied to their
+sources, which keeps their body bias off; their bulks at the rails would bias them by 0.3 to 0.6 V,
+past the 0.4 V that the tables hold. MB8 and MB9 work in triode by design, so the headroom row
+leaves them out, in the model and in `padim verify` alike.
+
+## How the model predicts a corner
+
+At each corner the bias nodes are solved first, because no node of the signal path moves them:
+the IBIAS diode, the PB diode, both cascode biases (the middle node found where the triode device,
+at the gate that the diode needs, carries the current) and both diode stacks (the source's VDS
+found where the two diodes and the source share the supply). The signal path is then solved in
+sweeps until no node moves by more than 0.1 uV: the tail at its own VDS, the pair at the tail
+voltage with its body effect, each folding node from VBP and its cascode's VSG, the mirror from
+side A, and on side B the mirror's current through M5B, the control devices and M4B. XP is found
+where the control devices carry that current, with YN at each XP where the output nfet carries the
+output pfet's current less the load's, and FB where M4B carries it into XP. What M3B leaves at FB
+is M1B's current, so the pair's split moves, half a step a sweep, until the fold's two sides agree,
+as the loop's input offset makes them agree in the circuit (INN is solved with it). The quiescent
+current therefore follows from the translinear loop at every corner, not from an input. Below the
+tables' least |VDS| of 25 mV a device's current, gm and gmb are taken in proportion to |VDS|, with
+gds = ID / |VDS|. Two devices need it: a stack's source at the cold corners, whose supply the two
+diodes take nearly all of, and M4B at ff 125 C, where XP sits a few tens of millivolts below FB.
+
+| Figure | Model |
+|---|---|
+| DC gain | the node equations of the whole op-amp at 1 mHz (`padim/smallsignal.py`), every device from the tables at its own bias, the control devices and the upper diodes with their bulk at their source |
+| First-stage gain a1 | gm1 s / (1/Rup + k/Rdown), Rup and Rdown the fold's output resistances at XP and YN, s the share of the pair's current that the cascode takes, and k = gm(MCP)/gm(MCN), the ratio by which YN follows XP through the control devices |
+| GBW | gm1 s / (2 pi 2 Cc): each capacitor feeds its cascode's source, so the two act in parallel |
+| Phase margin, unity-gain frequency | crossover of the loop gain from the same node equations, INN driven, OUT loaded by rload, the load and a replica's M1A, as the bench breaks the loop |
+| Quiescent current | the output pfet's current at the solved XP |
+| Systematic offset | INN - INP at the solved split, printed only |
+| Output current | the pair switched to one side: the other side's cascode current less the tail's is all that reaches the output gates, and the chain of devices that the mirror or the top source would drive harder (M6B, M5B, MCN for sourcing; M3B, M4B, MCP for sinking) sits in triode carrying it; the output device's current at the gate that this leaves, with the output at 0.9 V or 0.3 V |
+| Offset sigma | pair, top sources and mirror mains from the Pelgrom fit at the corner's temperature and each group's gm/ID, referred by gm/gm1 (the mirror by gm/(s gm1)) |
+| Supply current | both top sources, the output pfet, the PB branch, both cascode biases, both stacks and IBIAS |
+| Slack | the least |VDS| - VDSAT of any device but MB8 and MB9 |
+
+## Sizing
+
+`specs/classab.toml` gives the first cut: the branch currents (1.5 uA a pair device, 1 uA a cascode
+branch after the search, 1 uA a diode stack, 0.5 uA each bias branch, 5 uA of IBIAS), and each
+group's finger width, L and one of a density, a gm/ID or a finger count. The output devices and
+the control devices start at 0.05 uA/um in weak inversion. The diodes of each stack take the
+density at which their two VSG equal the output device's and the control device's VSG at the
+design currents, so that the loop carries i_quiescent at tt.
+
+The search (`padim/search.py`, as for the core) varies 13 values, each within a factor of two of the
+first cut: the L of both output devices within their model bins, the densities of the top sources
+(with their mirror family), both cascodes, the mirror, both control devices and both output
+devices, the cascode current, the quiescent current that the diodes are sized for, and Cc. Rz is
+1/(gm(MPO) + gm(MNO)) at tt. The pair stays at 16 fingers and 1.5 uA.
+
+The committed sizing is from `padim size specs/classab.toml --workers 4` on 2026-12-20 (with
+`taskset -c 0-3`, 4 min 17 s in all): the floors of three variants took 49.9 s, one evaluation of
+seven corners 2.79 s (21.4 s with the tables opened), and the search 12 iterations and 173
+evaluations in 170.9 s.
+
+| Group | W / L (um) | Fingers | Group | W / L (um) | Fingers |
+|---|---|---|---|---|---|
+| pair | 5 / 1 | 16 | control_p | 5 / 0.5 | 2 |
+| tail | 5 / 4 | 6 | control_n | 5 / 0.5 | 2 |
+| top | 5 / 8 | 5 | out_p | 5 / 1 | 6 |
+| pcas | 5 / 1 | 3 | out_n | 5 / 0.255 | 32 |
+| ncas | 5 / 1 | 2 | diode_p, diode_n | 5 / 0.5 | 1, 4 |
+| mirror | 5 / 8 | 1 | stack_n, stack_p | 5 / 4, 5 / 8 | 2, 2 |
+| vbn, vbn_low | 1 / 4, 1 / 8 | 1, 1 | vbp, vbp_low | 1 / 4, 1 / 4 | 2, 2 |
+
+Cc is 1.12 pF twice and Rz 5.17 kOhm twice. Against the first cut the search lowered the
+worst-corner supply current from 32.2 uA to 22.8 uA, raised the least DC gain from 51.7 dB to
+59.1 dB and the least phase margin from 56.5 to 64.4 degrees, and cut the gate area from 1838 to
+1384 um2. It ended with eight of its 13 values on the edge of their factor-of-two box (the
+densities of the top sources, the PMOS cascodes and both output devices, the output nfet's L at
+the bottom of its bin, both currents). Every row is met at every corner except two. The headroom
+slack misses at ss_cold (-30.0 mV, MSN), ss_hot (24.0 mV, M5B), ff_hot (-84.5 mV, M4B), sf_cold
+(-43.6 mV, MSN) and fs_cold (30.4 mV, MSP), where the supply floors (below) leave no room. The DC
+gain is 59.1 dB at ff_hot, below the 64 dB row, because the output pfet's VSG of 0.28 V there
+leaves M4B 39 mV. These stand in `signoff/pending` as `padim:size:classab:*`.
+
+## Predictions against ngspice
+
+`padim verify sizing/classab.toml` runs each corner's op point, the loop broken at DC with 0 pF and
+3 pF, and two more op-amps on supplies of their own with the input overdriven by 0.2 V and the
+output held at 0.9 V (sourcing) and 0.3 V (sinking). It also runs 200 mismatch samples at tt and
+the 1 mV shift of one gate of each offset group. The table is in `doc/classab_verify.md`, from
+`padim verify sizing/classab.toml --workers 6` on 2026-12-20 (78 s on six cores with
+`taskset -c 0-5`).
+
+All 106 predictions lie within 10 % of ngspice. The DC gain agrees within 1.9 %, the phase margins
+within 0.9 degrees, the unity-gain frequencies within 1.3 %, the quiescent current within 0.7 %,
+the supply current within 0.1 %, both output currents within 2.4 % and the slack within 1.5 mV.
+The offset sigma over 200 samples is 1.119 mV against 1.105 mV predicted, and each group's term
+alone lies within 0.6 % of the model's. ngspice confirms the misses of the sizing: the slack at
+ss_cold (-30.7 mV), ss_hot (24.7 mV), ff_hot (-84.9 mV), sf_cold (-45.1 mV) and fs_cold (30.5 mV),
+and 59.3 dB of gain at ff_hot.
+
+Beside the table, each corner's op run gives a hand value of the DC gain (a1 times (gm(MPO) + k
+gm(MNO)) / (gds(MPO) + gds(MNO)), with k = gm(MCP)/gm(MCN)) and of the GBW (gm1 s / (2 pi 2 Cc)).
+They lie within 8.3 % of the simulated figures at every corner but ff_hot, where M4B in triode
+takes the hand formulas out of their range (ratios 1.18 and 1.13). Three tests in
+`tests/test_classab.py` hold the tt run against hand values from the tables (values printed in the
+CI log):
+
+| Check | By hand | op run |
 |---|---|---|
-| DC gain with 3 pF | at least 64 dB | 70 dB |
-| Unity-gain bandwidth with 3 pF | at least 2 MHz | 2 MHz |
-| Phase margin with 0 pF and 3 pF | at least 52 degrees | 60 degrees |
-| Quiescent supply current | at most 30 uA | 30 uA |
-| Output current, output at 0.3 V and 0.9 V | 100 uA sunk and sourced | 100 uA |
-| Offset sigma | at most 2 mV | 2 mV |
-| Headroom slack of every device | at least 50 mV | 50 mV |
+| Quiescent current from VSG(MPO) = VSG(MDP1) + VSG(MDP2) - VSG(MCP), each looked up at the run's current and VDS | 4.769 uA at VSG 0.4834 V | 4.775 uA at VSG 0.4833 V |
+| Output current, the output device's table current at the bench's gate voltage | 339.0 uA sourced, 19304 uA sunk | 339.1 uA, 19304 uA |
+| Supply current, the sum of the branches from VDD | 18.2081 uA | 18.2081 uA |
 
-at 1.2 V and at each of the seven corners (tt 27 C; ss, ff at -40 and 125 C; sf, fs at -40 C).
+## Against the book
+
+Table 4.4 of the book gives its op-amp's figures over its PVT corners at 5 V. The same figures of
+this design at 1.2 V are from the ngspice runs of `padim verify` above (the least and the most of
+the seven corners, and tt).
+
+| Figure | Book, 5 V (min / nom / max) | This design, 1.2 V (least / tt / most) |
+|---|---|---|
+| Supply | 4.5 / 5 / 5.5 V | 1.2 V |
+| Bias current | 30 / 55 / 70 uA | 5 uA |
+| Temperature | -60 to 225 C | -40 to 125 C |
+| Current consumption | 200 / 450 / 730 uA | 14.2 (ss_cold) / 18.2 / 22.8 (ff_hot) uA |
+| Input voltage | 1.9 / 2.5 / 4.5 V | 0.6 V (common mode of the benches) |
+| Load current | -100 to 100 uA | sourced at 0.9 V 239 (sf_cold) / 339 / 439 (fs_cold) uA; sunk at 0.3 V 13600 (ss_hot) / 19300 / 25900 (sf_cold) uA |
+| Capacitive load | 0 / 1.5 / 3 pF | 0 and 3 pF |
+| DC open-loop gain | 66 / 107 / 116 dB | 59.3 (ff_hot) / 90.6 / 92.1 (fs_cold) dB |
+| Unity-gain bandwidth | 2 / 8.4 / 18 MHz | 2.08 (ff_hot) / 2.67 / 3.34 (ss_cold) MHz with 3 pF |
+| Phase margin | 64 / 84.9 / 115 degrees | 63.5 (ss_cold, 3 pF) / 71.1 (3 pF) and 74.4 (0 pF) / 74.8 (ss_hot, 0 pF) degrees |
+| Gain margin | 10.9 / 22.1 / 35 dB | not measured |
+| Systematic offset | 0.35 / 0.5 / 9.4 mV | not measured; the offset sigma from mismatch is 1.12 mV at tt |
+
+At a quarter of the book's supply the design runs on about a twentieth of its current and keeps
+a quarter to a third of its bandwidth, with 2.4 to 4.4 times the book's 100 uA of output current
+sourced and far more sunk. It loses its gain at ff_hot, where the output pfet's small VSG puts the
+PMOS cascode in triode, and it keeps less than 50 mV of headroom at five corners, as the supply
+floors below predict.
 
 ## Supply floors
 
 `padim floors specs/classab.toml` (`padim/floors.py`) prints, for each variant of `[[floors]]` in
 the spec, what three paths need at every corner from the tables, each device with VDSAT plus
-50 mV of slack:
+50 mV of slack. `padim size` prints the same tables before its first cut, without the stage runs.
 
 | Path | Needs |
 |---|---|
@@ -38,10 +201,7 @@ the spec, what three paths need at every corner from the tables, each device wit
 The quiescent current scales the four devices of the translinear loop together, so the window of
 each corner is the range of the output pfet's density at which every path fits, and its lower end
 is held above the output pfet's leakage at VSG = 0 (0.04 uA/um at ff 125 C for L = 0.5 um, 0.0053
-uA/um for L = 1 um). The control devices and the upper diode of each stack sit in wells of their own
-tied to their sources (the nfets in a deep n-well), which keeps their body bias off; with their
-bulks at the rails their body bias would reach 0.3 to 0.6 V, past the 0.4 V that the tables hold.
-Each cascode is looked up with its body bias.
+uA/um for L = 1 um). Each cascode is looked up with its body bias.
 
 For each corner that a variant leaves without a density, `padim floors` runs the output stage
 alone in ngspice (`stage.sp` in `build/runs/floors/VARIANT_CORNER/`): every device is the kit's,
@@ -85,12 +245,22 @@ which lowers the VSGs of the stack by as much as the floor was over.
 
 The finding of the review (R1 in `doc/design_review.rst`) stands: with one quiescent density, no
 variant gives every corner a window. A bias whose quiescent density follows VT by more than two
-decades between sf_cold and ff_hot would open every corner on the floors alone; it is not designed
-yet. Until a model of this op-amp is sized and verified, sf_cold, ss_cold and ff_hot stand as
-listed misses in `signoff/pending` with the best floors above.
+decades between sf_cold and ff_hot would open every corner on the floors alone; it is not designed.
+The sized op-amp shows the same corners short of headroom in the model and in ngspice (ss_cold and
+sf_cold at the stack's source MSN, ff_hot at the PMOS cascode M4B), and sf_cold, ss_cold and ff_hot
+stand as listed misses in `signoff/pending` with the best floors above.
 
-## Against the book
+## What stays open
 
-The book's op-amp runs at 5 V with 55 uA of bias and 450 uA of supply current, 107 dB of gain and
-8.4 MHz of unity-gain bandwidth at its typical corner (Table 4.4). This design has no sized
-figures yet to set beside them; the comparison belongs to the sizing step.
+| Item | Why |
+|---|---|
+| Headroom at ss_cold, ss_hot, ff_hot, sf_cold and fs_cold | the supply floors of the classic stage at one quiescent density; the sized op-amp keeps -84.9 to 30.5 mV there in ngspice |
+| DC gain at ff_hot | 59.3 dB in ngspice, below the 64 dB row, with M4B in triode |
+| The search's box | eight of the 13 values end on the edge of their factor-of-two box; a wider box was not tried for the class-AB op-amp |
+| A bias that follows VT | would open every corner on the floors (follows_vt), and is an architecture change that needs a design review first |
+| Gain margin and systematic offset of Table 4.4 | not measured by `padim verify` |
+| The class-AB sizing rebuild in CI | `make sizing-classab-check` is not a CI step, for time |
+
+Each is a row of `signoff/pending` (`padim:floors:classab:*`, `padim:size:classab:*` and
+`padim:verify:classab:*`), except the last two, which are named here.
+
