@@ -6,10 +6,12 @@ from scipy.optimize import brentq
 
 from padim import kit, smallsignal
 from padim.table import TableError
-from padim.topology.folded_cascode import (Biaser, Corner, CornerFailure, Design, ModelError, Sizes, Variable,
-                                           density_range, device_bias, device_points, family_fingers,
-                                           fold_resistances, from_decibels, group_referral, load_key, model_bin,
-                                           offset_terms, polarity, reference_fingers, settled, start_number)
+from padim.topology.folded_cascode import COMPARED as CORE_COMPARED
+from padim.topology.folded_cascode import figure_names as shared_figure_names
+from padim.topology.folded_cascode import (Biaser, Corner, CornerFailure, Design, ModelError, Sizes, device_bias,
+                                           device_points, family_fingers, fold_resistances, from_decibels,
+                                           group_referral, load_key, offset_terms, polarity, settled,
+                                           sized_variables, sizes_at, start_number)
 
 __all__ = ["CornerFailure", "Design", "ModelError", "Sizes", "from_decibels", "group_referral", "load_key"]
 
@@ -86,7 +88,6 @@ SETTLE_V = 1e-7
 SETTLE_SPLIT = 1e-9         # of the tail current
 SPLIT_RANGE = (0.02, 0.98)  # M1B's share of the tail current
 SWEEPS = 200
-DAMP_AFTER = 50
 DAMPING = 0.5
 GRID_VDS = 0.025            # V, the least |VDS| of the tables
 
@@ -640,10 +641,7 @@ FIXED_FIGURES = ("dc_gain_db", "a1_db", "a2_db", "gbw_mhz", "offset_mv", "supply
 
 def figure_names(spec):
     """Every figure that the model gives for a spec"""
-    names = list(FIXED_FIGURES)
-    for load in spec.cload:
-        names += [f"pm_deg_{load_key(load)}", f"unity_mhz_{load_key(load)}"]
-    return names
+    return shared_figure_names(spec, FIXED_FIGURES)
 
 
 # The search holds the headroom row at every device, because its least switches between devices
@@ -658,7 +656,6 @@ DENSITY_GROUPS = ("top", "pcas", "ncas", "mirror", "control_p", "control_n", "ou
 LENGTH_GROUPS = ("out_p", "out_n")
 SEARCH_CURRENTS = {"i_cascode": (1.0e-6, 4.0e-6), "i_quiescent": (2.0e-6, 16e-6)}
 CC_RANGE = (0.3e-12, 5e-12)
-L_GRID = 0.005                  # um
 CC_GRID = 0.01e-12              # F
 
 
@@ -672,26 +669,8 @@ def members(group):
 
 def search_variables(design, spec, tables):
     """The search's variables at the first cut, with their bounds"""
-    currents = group_currents(design, spec)
-    corners = [spec.table_corner(corner) for corner in spec.corners]
-    variables = []
-    for group in LENGTH_GROUPS:
-        sizes = design.sizes[group]
-        low, high = model_bin(KINDS[group], sizes.length)
-        variables.append(Variable(f"l_{group}", sizes.length, low, high, "the model bin of the first cut's L"))
-    for group in DENSITY_GROUPS:
-        sizes = design.sizes[group]
-        lengths = model_bin(KINDS[group], sizes.length) if group in LENGTH_GROUPS else (sizes.length,)
-        low, high = density_range(tables, KINDS[group], sizes, corners, lengths)
-        density = currents[group] / sizes.width
-        if not low < high:
-            raise ModelError(f"no current density of {group} lies in the tables of every corner")
-        variables.append(Variable(f"density_{group}", min(max(density, low), high), low, high,
-                                  "ID/W that every corner's table reaches"))
-    for branch, (low, high) in SEARCH_CURRENTS.items():
-        variables.append(Variable(branch, design.currents[branch], low, high, "branch current"))
-    variables.append(Variable("cc", design.cc, *CC_RANGE, "compensation, each of two"))
-    return variables
+    return sized_variables(design, spec, tables, KINDS, group_currents(design, spec), LENGTH_GROUPS,
+                           DENSITY_GROUPS, SEARCH_CURRENTS, CC_RANGE, "compensation, each of two")
 
 
 def design_at(values, base, spec, tables, rz_gm, whole=False):
@@ -699,24 +678,7 @@ def design_at(values, base, spec, tables, rz_gm, whole=False):
     currents = dict(base.currents)
     currents.update({branch: values[branch] for branch in SEARCH_CURRENTS})
     design = Design(dict(base.sizes), values["cc"], 0.0, currents)
-    group_i = group_currents(design, spec)
-    for group in DENSITY_GROUPS:
-        family = members(group)
-        shape = base.sizes[group]
-        length = values.get(f"l_{group}", shape.length)
-        if whole:
-            length = float(f"{round(length / L_GRID) * L_GRID:.3f}")
-        ideal = {member: group_i[member] / (values[f"density_{group}"] * shape.finger_w) for member in family}
-        if whole:
-            reference = family[0]
-            count = reference_fingers(ideal[reference], [group_i[member] / group_i[reference]
-                                                         for member in family[1:]])
-            counts = {member: max(1, round(count * group_i[member] / group_i[reference])) for member in family}
-            counts[reference] = count
-        else:
-            counts = ideal
-        for member in family:
-            design.sizes[member] = Sizes(shape.finger_w, length, counts[member])
+    sizes_at(values, base, design, group_currents(design, spec), DENSITY_GROUPS, members, whole)
     biaser = Biaser(tables, spec.table_corner(spec.sizing_corner))
     for side in ("p", "n"):
         design.sizes[f"diode_{side}"] = diode_sizes(design, spec, biaser, side, None, whole)
@@ -737,13 +699,9 @@ GAIN_NODES = {"a1": "xp"}
 OVERDRIVE = 0.2             # V
 
 
+# The core's figures but its noise, and the output stage's own before the slack
 COMPARED = (
-    # figure, predicted figure, how the prediction turns into the compared unit, unit
-    ("dc_gain", "dc_gain_db", from_decibels, "V/V"),
-    ("a1", "a1_db", from_decibels, "V/V"),
-    ("gbw_mhz", "gbw_mhz", None, "MHz"),
-    ("gm1_us", "gm1_us", None, "uS"),
-    ("supply_ua", "supply_ua", None, "uA"),
+    *(entry for entry in CORE_COMPARED if entry[0] not in ("noise_nv", "slack_mv")),
     ("quiescent_ua", "quiescent_ua", None, "uA"),
     ("source_ua_0p9", "source_ua_0p9", None, "uA"),
     ("sink_ua_0p3", "sink_ua_0p3", None, "uA"),

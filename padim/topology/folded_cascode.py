@@ -297,16 +297,23 @@ def group_currents(design, spec):
 def search_variables(design, spec, tables):
     """The search's variables at the first cut, with their bounds"""
     devices = dict((row[1], row[2]) for row in DEVICES)
-    currents = group_currents(design, spec)
+    return sized_variables(design, spec, tables, devices, group_currents(design, spec), LENGTH_GROUPS,
+                           DENSITY_GROUPS, SEARCH_CURRENTS, CC_RANGE, "compensation")
+
+
+def sized_variables(design, spec, tables, devices, currents, length_groups, density_groups, search_currents,
+                    cc_range, cc_about):
+    """A model's search variables: L in its model bin, density in every corner's range, branch
+    currents and Cc"""
     corners = [spec.table_corner(corner) for corner in spec.corners]
     variables = []
-    for group in LENGTH_GROUPS:
+    for group in length_groups:
         sizes = design.sizes[group]
         low, high = model_bin(devices[group], sizes.length)
         variables.append(Variable(f"l_{group}", sizes.length, low, high, "the model bin of the first cut's L"))
-    for group in DENSITY_GROUPS:
+    for group in density_groups:
         sizes = design.sizes[group]
-        lengths = model_bin(devices[group], sizes.length) if group in LENGTH_GROUPS else (sizes.length,)
+        lengths = model_bin(devices[group], sizes.length) if group in length_groups else (sizes.length,)
         low, high = density_range(tables, devices[group], sizes, corners, lengths)
         density = currents[group] / sizes.width
         if not low < high:
@@ -314,24 +321,33 @@ def search_variables(design, spec, tables):
         variables.append(Variable(f"density_{group}", min(max(density, low), high), low, high,
                                   f"ID/W that every corner reaches between |VGS| {DENSITY_VGS[0]:g} "
                                   f"and {DENSITY_VGS[1]:g} V"))
-    for branch, (low, high) in SEARCH_CURRENTS.items():
+    for branch, (low, high) in search_currents.items():
         variables.append(Variable(branch, design.currents[branch], low, high, "branch current"))
-    variables.append(Variable("cc", design.cc, *CC_RANGE, "compensation"))
+    variables.append(Variable("cc", design.cc, *cc_range, cc_about))
     return variables
 
 
 def design_at(values, base, spec, tables, rz_gm, whole=False):
-    """A design from the search's values; fingers are continuous unless whole
-
-    With whole fingers, each family's reference takes the count nearest its ideal one whose members
-    round within 5 % of their currents, as in the first cut.
-    """
+    """A design from the search's values; fingers are continuous unless whole"""
     currents = dict(base.currents)
     currents.update({branch: values[branch] for branch in SEARCH_CURRENTS})
     design = Design(dict(base.sizes), values["cc"], 0.0, currents)
-    group_i = group_currents(design, spec)
-    for group in DENSITY_GROUPS:
-        family = members(group)
+    sizes_at(values, base, design, group_currents(design, spec), DENSITY_GROUPS, members, whole)
+    if whole:
+        design.cc = round(design.cc / CC_GRID) * CC_GRID
+        design.cc = float(f"{design.cc:.4g}")
+    design.rz = nulling_resistor(design, spec, tables, rz_gm, whole)
+    return design
+
+
+def sizes_at(values, base, design, group_i, density_groups, family_of, whole):
+    """Each searched group's family at the search's density and L
+
+    With whole fingers, each family's reference takes the count nearest its ideal one whose members
+    round within 5 % of their currents, as in the first cut, and L goes onto the 5 nm grid.
+    """
+    for group in density_groups:
+        family = family_of(group)
         shape = base.sizes[group]
         length = values.get(f"l_{group}", shape.length)
         if whole:
@@ -348,11 +364,6 @@ def design_at(values, base, spec, tables, rz_gm, whole=False):
             counts = ideal
         for member in family:
             design.sizes[member] = Sizes(shape.finger_w, length, counts[member])
-    if whole:
-        design.cc = round(design.cc / CC_GRID) * CC_GRID
-        design.cc = float(f"{design.cc:.4g}")
-    design.rz = nulling_resistor(design, spec, tables, rz_gm, whole)
-    return design
 
 
 def nulling_resistor(design, spec, tables, factor, whole=False):
@@ -690,9 +701,10 @@ FIXED_FIGURES = ("dc_gain_db", "a1_db", "a2_db", "gbw_mhz", "offset_mv", "noise_
                  "folding_pole_mhz", "mirror_pole_mhz")
 
 
-def figure_names(spec):
-    """Every figure that the model gives for a spec"""
-    names = list(FIXED_FIGURES)
+def figure_names(spec, fixed=FIXED_FIGURES):
+    """Every figure that a model gives for a spec: its fixed ones and the margin and unity-gain
+    frequency at each load"""
+    names = list(fixed)
     for load in spec.cload:
         names += [f"pm_deg_{load_key(load)}", f"unity_mhz_{load_key(load)}"]
     return names
