@@ -63,8 +63,8 @@ verify-check: setup
 	$(PYTHON) -m padim.cli verify sizing/core.toml --tables $(TABLES) --work build/runs/verify --reuse \
 		--report build/verify/core_verify.md --expect signoff/pending
 
-# Class-AB sizing: the committed file and a rebuild that must equal it (not a CI step, about five
-# minutes on two cores); its predictions against ngspice, a CI step like the core's
+# Class-AB sizing: the committed file and a rebuild that must equal it (not a CI step, 7.5 minutes
+# on four cores); its predictions against ngspice, a CI step like the core's
 sizing-classab: setup
 	$(PADIM) size specs/classab.toml --tables $(TABLES) --out sizing/classab.toml
 

@@ -310,7 +310,7 @@ Its findings are entered here as the parts that they guard are built.
        direct runs at sf -40 C, ff 125 C and tt. The sized op-amp (``doc/classab_verify.md``, from
        ``padim verify sizing/classab.toml`` on 2026-12-20) runs short of headroom where the floors
        said: ngspice gives -30.7 mV at ss -40 C and -45.1 mV at sf -40 C at the stack's source
-       MSN and -84.9 mV at ff 125 C at the PMOS cascode M4B (``padim:size:classab:slack_mv``,
+       MSN and -74.3 mV at ff 125 C at the PMOS cascode M4B (``padim:size:classab:slack_mv``,
        ``padim:verify:classab:slack_mv:*``).
    * - R2
      - A bound on gm/ID by the range of every corner caps the input pair at about 21, the hot
@@ -338,10 +338,10 @@ Its findings are entered here as the parts that they guard are built.
        noise at ss_hot and ff_hot is met (``doc/core_verify.md``, from
        ``padim verify sizing/core.toml`` on 2026-12-20). The class-AB spec carries the same guard
        band (70 dB and 60 degrees), and ``padim verify sizing/classab.toml`` holds each simulated
-       figure against it: the 59.3 dB that ngspice gives at ff 125 C is listed as a miss
-       (``padim:verify:classab:dc_gain:ff_hot``), and the least simulated margin is 63.5 degrees
-       at ss -40 C with 3 pF against 64.4 predicted (``doc/classab_verify.md``). A spec just past
-       a floor is reported
+       figure against it: the 67.5 dB and 58.1 degrees that ngspice gives at ff 125 C, and the
+       59.7 degrees at ss -40 C (61.3 predicted), meet the rows of 64 dB and 52 degrees but are
+       listed as misses of the search's band (``padim:verify:classab:*``, ``doc/classab_verify.md``).
+       A spec just past a floor is reported
        with its row and corner (``tests/test_search.py::test_row_past_a_floor_is_named``), and
        a planted verify case past its row is in
        ``tests/test_verify.py::test_misses_at_the_band_edges``.

@@ -25,7 +25,6 @@ STEP = 1e-3            # forward-difference step of a variable's logarithm
 FTOL = 1e-4           # SLSQP's goal for the change of the objective, whose start is 1 plus the penalties
 TOLERANCE = 1e-4       # a shortfall below this share of a row's limit is SLSQP's tolerance, not a miss
 DIGITS = 8             # significant digits of every number that SLSQP sees
-REACH = 2.0            # no variable moves further than this factor from its first-cut value
 FAILED = -1.0          # the margin of every row at a corner without a bias, relative to the limit
 
 
@@ -241,8 +240,9 @@ def search(model, spec, tables, coefficients, base, rz_gm, log=print, workers=No
     if not elastic:
         log("the first cut meets every row, and the search holds them all")
 
-    bounds = [(max(math.log(variable.low) - origin, -math.log(REACH)),
-               min(math.log(variable.high) - origin, math.log(REACH)))
+    # No variable moves further than the spec's reach from its first-cut value
+    reach = math.log(spec.search["reach"])
+    bounds = [(max(math.log(variable.low) - origin, -reach), min(math.log(variable.high) - origin, reach))
               for variable, origin in zip(variables, problem.origin)]
     bounds += [(0.0, None) if slack > 0 else (0.0, 0.0) for slack in z0[count:]]
     history = []

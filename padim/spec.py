@@ -17,7 +17,7 @@ ROW_KEYS = {"figure", "min", "max", "unit", "about"}
 
 # The search's iteration limit (0 keeps the first cut) and the weight of a row's shortfall against
 # the supply current, both relative to their start values
-SEARCH_DEFAULTS = {"iterations": 60, "penalty": 10.0}
+SEARCH_DEFAULTS = {"iterations": 60, "penalty": 10.0, "reach": 2.0}
 
 
 class SpecError(ValueError):
@@ -190,6 +190,8 @@ def load(path):
         raise SpecError(f"{path}: [search] iterations must be a whole number of at least 0, "
                         f"not {search['iterations']!r}")
     number(path, "[search] ", "penalty", search["penalty"])
+    if number(path, "[search] ", "reach", search["reach"]) <= 1:
+        raise SpecError(f"{path}: [search] reach must exceed 1, not {search['reach']!r}")
     floors = data.get("floors", [])
     if not isinstance(floors, list) or not all(isinstance(entry, dict) for entry in floors):
         raise SpecError(f"{path}: [[floors]] must be tables")

@@ -149,6 +149,10 @@ def test_search_settings_refused(tmp_path):
     text = path.read_text().replace("iterations = -1", "iterations = 3\nstep = 2")
     path.write_text(text)
     refused(SpecError, lambda: specs.load(path), "[search]", "step")
+    path.write_text(text.replace("step = 2", "reach = 1.0"))
+    refused(SpecError, lambda: specs.load(path), "reach", "exceed 1")
+    path.write_text(text.replace("step = 2", "reach = 1.001"))
+    assert specs.load(path).search["reach"] == 1.001
 
 
 # The committed sizing

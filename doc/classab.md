@@ -12,8 +12,8 @@ tables at every corner, sizes it and compares its predictions with ngspice:
 `padim size` prints the supply floors of the output stage for each variant of the spec before it
 makes the first cut, then searches, rounds to whole fingers and writes the sizing. CI runs
 `make verify-classab`, which simulates the committed sizing at every corner and fails when a
-miss has no row in `signoff/pending`. CI does not rebuild the class-AB sizing: the rebuild takes
-about five minutes on two cores, and CI already uses about 47 of its 60 minutes. `make
+miss has no row in `signoff/pending`. CI does not rebuild the class-AB sizing: the rebuild took
+7.5 minutes on four cores, and CI already uses about 47 of its 60 minutes on two. `make
 sizing-classab-check` rebuilds it and compares, and `tests/test_classab.py` holds the committed
 predictions at tt against the model.
 
@@ -88,44 +88,61 @@ diodes take nearly all of, and M4B at ff 125 C, where XP sits a few tens of mill
 
 ## Sizing
 
-`specs/classab.toml` gives the first cut: the branch currents (1.5 uA a pair device, 1 uA a cascode
-branch after the search, 1 uA a diode stack, 0.5 uA each bias branch, 5 uA of IBIAS), and each
-group's finger width, L and one of a density, a gm/ID or a finger count. The output devices and
+`specs/classab.toml` gives the first cut: the branch currents (1.5 uA a pair device, 2 uA a
+cascode branch, 8 uA of quiescent current, 1 uA a diode stack, 0.5 uA each bias branch, 5 uA of
+IBIAS), and each group's finger width, L and one of a density, a gm/ID or a finger count. The output devices and
 the control devices start at 0.05 uA/um in weak inversion. The diodes of each stack take the
 density at which their two VSG equal the output device's and the control device's VSG at the
 design currents, so that the loop carries i_quiescent at tt.
 
-The search (`padim/search.py`, as for the core) varies 13 values, each within a factor of two of the
-first cut: the L of both output devices within their model bins, the densities of the top sources
-(with their mirror family), both cascodes, the mirror, both control devices and both output
-devices, the cascode current, the quiescent current that the diodes are sized for, and Cc. Rz is
-1/(gm(MPO) + gm(MNO)) at tt. The pair stays at 16 fingers and 1.5 uA.
+The search (`padim/search.py`, as for the core) varies 13 values, each within a factor of four of
+the first cut (`[search] reach = 4` in the spec): the L of both output devices within their model
+bins, the densities of the top sources (with their mirror family), both cascodes, the mirror, both
+control devices and both output devices, the cascode current, the quiescent current that the
+diodes are sized for, and Cc. Rz is 1/(gm(MPO) + gm(MNO)) at tt. The pair stays at 16 fingers
+and 1.5 uA.
 
 The committed sizing is from `padim size specs/classab.toml --workers 4` on 2026-12-20 (with
-`taskset -c 0-3`, 4 min 17 s in all): the floors of three variants took 49.9 s, one evaluation of
-seven corners 2.79 s (21.4 s with the tables opened), and the search 12 iterations and 173
-evaluations in 170.9 s.
+`taskset -c 0-3`, 7 min 28 s in all): the floors of three variants took 56.4 s, one evaluation of
+seven corners 2.43 s (22.9 s with the tables opened), the search 18 iterations and 256 evaluations
+in 220.6 s, and the rounding to whole fingers the rest.
 
 | Group | W / L (um) | Fingers | Group | W / L (um) | Fingers |
 |---|---|---|---|---|---|
 | pair | 5 / 1 | 16 | control_p | 5 / 0.5 | 2 |
-| tail | 5 / 4 | 6 | control_n | 5 / 0.5 | 2 |
-| top | 5 / 8 | 5 | out_p | 5 / 1 | 6 |
-| pcas | 5 / 1 | 3 | out_n | 5 / 0.255 | 32 |
-| ncas | 5 / 1 | 2 | diode_p, diode_n | 5 / 0.5 | 1, 4 |
-| mirror | 5 / 8 | 1 | stack_n, stack_p | 5 / 4, 5 / 8 | 2, 2 |
+| tail | 5 / 4 | 6 | control_n | 5 / 0.5 | 1 |
+| top | 5 / 8 | 50 | out_p | 5 / 1 | 3 |
+| pcas | 5 / 1 | 2 | out_n | 5 / 0.26 | 25 |
+| ncas | 5 / 1 | 1 | diode_p, diode_n | 5 / 0.5 | 1, 3 |
+| mirror | 5 / 8 | 2 | stack_n, stack_p | 5 / 4, 5 / 8 | 2, 20 |
 | vbn, vbn_low | 1 / 4, 1 / 8 | 1, 1 | vbp, vbp_low | 1 / 4, 1 / 4 | 2, 2 |
 
-Cc is 1.12 pF twice and Rz 5.17 kOhm twice. Against the first cut the search lowered the
-worst-corner supply current from 32.2 uA to 22.8 uA, raised the least DC gain from 51.7 dB to
-59.1 dB and the least phase margin from 56.5 to 64.4 degrees, and cut the gate area from 1838 to
-1384 um2. It ended with eight of its 13 values on the edge of their factor-of-two box (the
-densities of the top sources, the PMOS cascodes and both output devices, the output nfet's L at
-the bottom of its bin, both currents). Every row is met at every corner except two. The headroom
-slack misses at ss_cold (-30.0 mV, MSN), ss_hot (24.0 mV, M5B), ff_hot (-84.5 mV, M4B), sf_cold
-(-43.6 mV, MSN) and fs_cold (30.4 mV, MSP), where the supply floors (below) leave no room. The DC
-gain is 59.1 dB at ff_hot, below the 64 dB row, because the output pfet's VSG of 0.28 V there
-leaves M4B 39 mV. These stand in `signoff/pending` as `padim:size:classab:*`.
+Cc is 1.05 pF twice and Rz 9.14 kOhm twice; i_cascode is 1 uA and the diodes are sized for 3.0 uA
+of quiescent current. The top sources sit at 0.025 uA/um so that their VDSAT leaves the PMOS
+cascode room, which is most of the gate area. Against the first cut the search lowered the
+worst-corner supply current from 32.2 uA to 18.9 uA and raised the least DC gain from 51.7 dB to
+67.3 dB and the least phase margin from 56.5 to 58.3 degrees. The gate area grew from 1838 to
+6453 um2. The rounding to whole fingers lost the 70 dB at ff_hot that the continuous search had
+met, and its repair, one finger at a time, moved the PB family from 4 to 10 fingers before it gave
+up. Three values ended on the edge of the box (the densities of the top sources, the PMOS cascodes
+and the mirror), one at its own bound (i_cascode at 1 uA) and two at a bound of the tables or the
+kit (the control pfet's density and the output pfet's L).
+
+Every row is met at every corner except three. The headroom slack misses at ss_cold (-30.0 mV,
+MSN), ss_hot (25.5 mV, M5B), ff_hot (-74.5 mV, M4B) and sf_cold (-43.6 mV, MSN), where the supply
+floors (below) leave no room. At ff_hot the DC gain is 67.3 dB and the phase margin with 3 pF
+58.3 degrees, short of the search's 70 dB and 60 degrees but inside the rows of 64 dB and 52
+degrees. These stand in `signoff/pending` as `padim:size:classab:*`.
+
+| Search | Least DC gain | Least phase margin | Least slack | Most supply | Gate area |
+|---|---|---|---|---|---|
+| first cut | 51.7 dB (ff_hot) | 56.5 deg | -158.6 mV | 32.2 uA | 1838 um2 |
+| box of two (the default) | 59.1 dB (ff_hot) | 64.4 deg | -84.5 mV | 22.8 uA | 1384 um2 |
+| box of four (committed) | 67.3 dB (ff_hot) | 58.3 deg | -74.5 mV | 18.9 uA | 6453 um2 |
+
+The box of two is from the same command without `[search] reach` on 2026-12-20 (4 min 17 s with
+four workers); its sizing is not committed. It ended with eight of its 13 values on the edge of the
+box and left the gain at ff_hot below the 64 dB row.
 
 ## Predictions against ngspice
 
@@ -133,29 +150,29 @@ leaves M4B 39 mV. These stand in `signoff/pending` as `padim:size:classab:*`.
 3 pF, and two more op-amps on supplies of their own with the input overdriven by 0.2 V and the
 output held at 0.9 V (sourcing) and 0.3 V (sinking). It also runs 200 mismatch samples at tt and
 the 1 mV shift of one gate of each offset group. The table is in `doc/classab_verify.md`, from
-`padim verify sizing/classab.toml --workers 6` on 2026-12-20 (78 s on six cores with
+`padim verify sizing/classab.toml --workers 6` on 2026-12-20 (82.5 s on six cores with
 `taskset -c 0-5`).
 
-All 106 predictions lie within 10 % of ngspice. The DC gain agrees within 1.9 %, the phase margins
-within 0.9 degrees, the unity-gain frequencies within 1.3 %, the quiescent current within 0.7 %,
-the supply current within 0.1 %, both output currents within 2.4 % and the slack within 1.5 mV.
-The offset sigma over 200 samples is 1.119 mV against 1.105 mV predicted, and each group's term
-alone lies within 0.6 % of the model's. ngspice confirms the misses of the sizing: the slack at
-ss_cold (-30.7 mV), ss_hot (24.7 mV), ff_hot (-84.9 mV), sf_cold (-45.1 mV) and fs_cold (30.5 mV),
-and 59.3 dB of gain at ff_hot.
+All 106 predictions lie within 10 % of ngspice. The DC gain agrees within 1.7 %, the phase margins
+within 1.6 degrees, the unity-gain frequencies within 1.7 %, the quiescent current within 0.8 %,
+the supply current within 0.1 %, both output currents within 0.8 % and the slack within 1.5 mV.
+The offset sigma over 200 samples is 1.031 mV against 1.005 mV predicted, and each group's term
+alone lies within 0.8 % of the model's. ngspice confirms the misses of the sizing: the slack at
+ss_cold (-30.7 mV), ss_hot (26.0 mV), ff_hot (-74.3 mV) and sf_cold (-45.1 mV), 67.5 dB of gain
+and 58.1 degrees of margin with 3 pF at ff_hot. It also gives 59.7 degrees with 3 pF at ss_cold,
+where the model predicts 61.3, the largest error of the margins; the 52 degree row is met there.
 
 Beside the table, each corner's op run gives a hand value of the DC gain (a1 times (gm(MPO) + k
 gm(MNO)) / (gds(MPO) + gds(MNO)), with k = gm(MCP)/gm(MCN)) and of the GBW (gm1 s / (2 pi 2 Cc)).
-They lie within 8.3 % of the simulated figures at every corner but ff_hot, where M4B in triode
-takes the hand formulas out of their range (ratios 1.18 and 1.13). Three tests in
-`tests/test_classab.py` hold the tt run against hand values from the tables (values printed in the
-CI log):
+They lie within 10 % of the simulated figures at every corner (the DC gain's hand value is 1.4 to
+8.8 % low, the GBW's within 1.7 %). Three tests in `tests/test_classab.py` hold the tt run against hand
+values from the tables (values printed in the CI log):
 
 | Check | By hand | op run |
 |---|---|---|
-| Quiescent current from VSG(MPO) = VSG(MDP1) + VSG(MDP2) - VSG(MCP), each looked up at the run's current and VDS | 4.769 uA at VSG 0.4834 V | 4.775 uA at VSG 0.4833 V |
-| Output current, the output device's table current at the bench's gate voltage | 339.0 uA sourced, 19304 uA sunk | 339.1 uA, 19304 uA |
-| Supply current, the sum of the branches from VDD | 18.2081 uA | 18.2081 uA |
+| Quiescent current from VSG(MPO) = VSG(MDP1) + VSG(MDP2) - VSG(MCP), each looked up at the run's current and VDS | 2.713 uA at VSG 0.4923 V | 2.720 uA at VSG 0.4923 V |
+| Output current, the output device's table current at the bench's gate voltage | 169.5 uA sourced, 15079 uA sunk | 169.5 uA, 15087 uA |
+| Supply current, the sum of the branches from VDD | 16.3897 uA | 16.3898 uA |
 
 ## Against the book
 
@@ -168,21 +185,21 @@ the seven corners, and tt).
 | Supply | 4.5 / 5 / 5.5 V | 1.2 V |
 | Bias current | 30 / 55 / 70 uA | 5 uA |
 | Temperature | -60 to 225 C | -40 to 125 C |
-| Current consumption | 200 / 450 / 730 uA | 14.2 (ss_cold) / 18.2 / 22.8 (ff_hot) uA |
+| Current consumption | 200 / 450 / 730 uA | 13.8 (ss_cold) / 16.4 / 18.9 (ff_hot) uA |
 | Input voltage | 1.9 / 2.5 / 4.5 V | 0.6 V (common mode of the benches) |
-| Load current | -100 to 100 uA | sourced at 0.9 V 239 (sf_cold) / 339 / 439 (fs_cold) uA; sunk at 0.3 V 13600 (ss_hot) / 19300 / 25900 (sf_cold) uA |
+| Load current | -100 to 100 uA | sourced at 0.9 V 120 (sf_cold) / 170 / 220 (fs_cold) uA; sunk at 0.3 V 10700 (ss_hot) / 15100 / 20200 (sf_cold) uA |
 | Capacitive load | 0 / 1.5 / 3 pF | 0 and 3 pF |
-| DC open-loop gain | 66 / 107 / 116 dB | 59.3 (ff_hot) / 90.6 / 92.1 (fs_cold) dB |
-| Unity-gain bandwidth | 2 / 8.4 / 18 MHz | 2.08 (ff_hot) / 2.67 / 3.34 (ss_cold) MHz with 3 pF |
-| Phase margin | 64 / 84.9 / 115 degrees | 63.5 (ss_cold, 3 pF) / 71.1 (3 pF) and 74.4 (0 pF) / 74.8 (ss_hot, 0 pF) degrees |
+| DC open-loop gain | 66 / 107 / 116 dB | 67.5 (ff_hot) / 94.3 / 95.7 (fs_cold) dB |
+| Unity-gain bandwidth | 2 / 8.4 / 18 MHz | 2.14 (ff_hot) / 2.71 / 3.28 (ss_cold) MHz with 3 pF |
+| Phase margin | 64 / 84.9 / 115 degrees | 58.1 (ff_hot, 3 pF) / 66.9 (3 pF) and 71.2 (0 pF) / 71.4 (ff_cold, 0 pF) degrees |
 | Gain margin | 10.9 / 22.1 / 35 dB | not measured |
-| Systematic offset | 0.35 / 0.5 / 9.4 mV | not measured; the offset sigma from mismatch is 1.12 mV at tt |
+| Systematic offset | 0.35 / 0.5 / 9.4 mV | not measured; the offset sigma from mismatch is 1.03 mV at tt |
 
-At a quarter of the book's supply the design runs on about a twentieth of its current and keeps
-a quarter to a third of its bandwidth, with 2.4 to 4.4 times the book's 100 uA of output current
-sourced and far more sunk. It loses its gain at ff_hot, where the output pfet's small VSG puts the
-PMOS cascode in triode, and it keeps less than 50 mV of headroom at five corners, as the supply
-floors below predict.
+At a quarter of the book's supply the design runs on about a twenty-fifth of its current and keeps
+a quarter to a third of its bandwidth, with 1.2 to 2.2 times the book's 100 uA of output current
+sourced and far more sunk. Its gain and margin fall at ff_hot, where the output pfet's small VSG
+puts the PMOS cascode in triode, and it keeps less than 50 mV of headroom at four corners, as the
+supply floors below predict.
 
 ## Supply floors
 
@@ -254,9 +271,10 @@ stand as listed misses in `signoff/pending` with the best floors above.
 
 | Item | Why |
 |---|---|
-| Headroom at ss_cold, ss_hot, ff_hot, sf_cold and fs_cold | the supply floors of the classic stage at one quiescent density; the sized op-amp keeps -84.9 to 30.5 mV there in ngspice |
-| DC gain at ff_hot | 59.3 dB in ngspice, below the 64 dB row, with M4B in triode |
-| The search's box | eight of the 13 values end on the edge of their factor-of-two box; a wider box was not tried for the class-AB op-amp |
+| Headroom at ss_cold, ss_hot, ff_hot and sf_cold | the supply floors of the classic stage at one quiescent density; the sized op-amp keeps -74.3 to 26.0 mV there in ngspice |
+| DC gain and phase margin at ff_hot | 67.5 dB and 58.1 degrees in ngspice, inside the 64 dB and 52 degree rows but short of the search's 70 dB and 60 degrees, with M4B in triode |
+| Phase margin at ss_cold | 59.7 degrees with 3 pF in ngspice against 61.3 predicted; the model's margin error is largest there |
+| The search's box | three values end on the edge of the box of four; a wider box was not tried |
 | A bias that follows VT | would open every corner on the floors (follows_vt), and is an architecture change that needs a design review first |
 | Gain margin and systematic offset of Table 4.4 | not measured by `padim verify` |
 | The class-AB sizing rebuild in CI | `make sizing-classab-check` is not a CI step, for time |

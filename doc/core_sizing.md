@@ -102,7 +102,7 @@ pair stays as drawn at its budgeted 3 uA, the bias branches at 0.4 uA, and Rz at
 | i_cascode | 1 to 4 uA; the RRL's correction of up to 450 nA passes through it |
 | i_stage2 | 1 to 12 uA |
 | Cc | 2 to 20 pF |
-| every variable | within a factor of two of the first cut |
+| every variable | within a factor of two of the first cut (`[search] reach`, 2 unless the spec sets it) |
 
 The factor of two keeps the search where every corner has a bias. With a factor of four the search
 stepped into designs without a bias at tt, where every gradient is zero, and ended there.
