@@ -37,8 +37,8 @@ predictions at tt against the model.
 | MSP | stack_p | GN | PB | VDD | VDD | the pfet source of that stack |
 | MB1 | bias_n | IBIAS | IBIAS | VSS | VSS | diode of the 5 uA reference |
 | MB2, MB3 | bias_pn, bias_p | PB | IBIAS, PB | VSS, VDD | VSS, VDD | PB diode and the branch that feeds it |
-| MB4, MB5, MB8 | vbn_src, vbn, vbn_low | VBN, VBN, VBNS | PB, VBN, VBN | VDD, VBNS, VSS | | NMOS cascode bias |
-| MB6, MB7, MB9 | vbp_sink, vbp, vbp_low | VBP, VBP, VBPS | IBIAS, VBP, VBP | VSS, VBPS, VDD | | PMOS cascode bias |
+| MB4, MB5, MB8 | vbn_src, vbn, vbn_low | VBN, VBN, VBNS | PB, VBN, VBN | VDD, VBNS, VSS | VDD, VSS, VSS | NMOS cascode bias |
+| MB6, MB7, MB9 | vbp_sink, vbp, vbp_low | VBP, VBP, VBPS | IBIAS, VBP, VBP | VSS, VBPS, VDD | VSS, VDD, VDD | PMOS cascode bias |
 
 The fold's B side drives both output gates. Its PMOS cascode feeds XP, its NMOS cascode draws from
 YN, and the control devices MCP and MCN in parallel between XP and YN carry the cascode current
@@ -70,8 +70,8 @@ is M1B's current, so the pair's split moves, half a step a sweep, until the fold
 as the loop's input offset makes them agree in the circuit (INN is solved with it). The quiescent
 current therefore follows from the translinear loop at every corner, not from an input. Below the
 tables' least |VDS| of 25 mV a device's current, gm and gmb are taken in proportion to |VDS|, with
-gds = ID / |VDS|. Two devices need it: a stack's source at the cold corners, whose supply the two
-diodes take nearly all of, and M4B at ff 125 C, where XP sits a few tens of millivolts below FB.
+gds = ID / |VDS|. A stack's source at the cold corners needs it, because the two diodes take
+nearly all of its supply, and M4B at ff 125 C comes near it (39 mV in the committed sizing).
 
 | Figure | Model |
 |---|---|
@@ -90,10 +90,10 @@ diodes take nearly all of, and M4B at ff 125 C, where XP sits a few tens of mill
 
 `specs/classab.toml` gives the first cut: the branch currents (1.5 uA a pair device, 2 uA a
 cascode branch, 8 uA of quiescent current, 1 uA a diode stack, 0.5 uA each bias branch, 5 uA of
-IBIAS), and each group's finger width, L and one of a density, a gm/ID or a finger count. The output devices and
-the control devices start at 0.05 uA/um in weak inversion. The diodes of each stack take the
-density at which their two VSG equal the output device's and the control device's VSG at the
-design currents, so that the loop carries i_quiescent at tt.
+IBIAS), and each group's finger width, L and one of a density, a gm/ID or a finger count. The
+output devices and the control devices start at 0.05 uA/um in weak inversion. The diodes of each
+stack take the density at which their two VSG equal the output device's and the control device's
+VSG at the design currents, so that the loop carries i_quiescent at tt.
 
 The search (`padim/search.py`, as for the core) varies 13 values, each within a factor of four of
 the first cut (`[search] reach = 4` in the spec): the L of both output devices within their model
