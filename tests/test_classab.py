@@ -152,3 +152,15 @@ def test_supply_current_adds_up(spec, tt_run):
     total = sum(abs(tt_run[f"id_{name}"]) for name in branches) + spec.ibias
     print(f"  by hand: {total * 1e6:.4f} uA from the branches, {tt_run['supply_ua']:.4f} uA from VDD")
     assert tt_run["supply_ua"] == pytest.approx(total * 1e6, rel=1e-3)
+
+
+def test_sizing_without_a_topology_refused(tmp_path):
+    text = SIZING.read_text()
+    assert 'topology = "classab"\n' in text
+    path = tmp_path / "classab.toml"
+    path.write_text(text.replace('topology = "classab"\n', ""))
+    with pytest.raises(sizing.SizingError, match="lacks topology"):
+        sizing.read_topology(path)
+    path.write_text(text.replace('topology = "classab"\n', 'topology = "bipolar"\n'))
+    with pytest.raises(ValueError, match="no topology 'bipolar'"):
+        verify.verify(path, "unused", tmp_path / "work")

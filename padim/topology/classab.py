@@ -505,7 +505,8 @@ def output_currents(design, spec, biaser, nodes, currents):
     vdd = spec.supply
     tail = currents["tail"]
 
-    # Source: the pair's current all in M1B, the nfet chain below YN squeezed
+    # Source: M1B takes the tail, M4B keeps the rest of its top source's current, and the nfet
+    # chain below YN squeezes down to it
     short = currents["topB"] - tail
     if short <= 0:
         gate_p = 0.0
@@ -515,7 +516,8 @@ def output_currents(design, spec, biaser, nodes, currents):
         gate_p = yn + triode_vds(biaser, N, sizes["control_n"], nodes["GN"] - yn, short, 0, "MCN")
     source = biaser.current(P, sizes["out_p"], vdd - gate_p, vdd - SOURCE_AT, 0, "MPO")
 
-    # Sink: the pair's current all in M1A, the mirror's share left to M4B, the pfet chain squeezed
+    # Sink: M1A takes the tail, the mirror copies what M4A keeps, and the pfet chain above XP
+    # squeezes down to it
     short = currents["topA"] - tail
     if short <= 0:
         gate_n = vdd
