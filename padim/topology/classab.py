@@ -10,7 +10,7 @@ from padim.topology.folded_cascode import COMPARED as CORE_COMPARED
 from padim.topology.folded_cascode import figure_names as shared_figure_names
 from padim.topology.folded_cascode import (Biaser, Corner, CornerFailure, Design, ModelError, Sizes, device_bias,
                                            device_points, family_fingers, fold_resistances, from_decibels,
-                                           group_referral, load_key, offset_terms, polarity, settled,
+                                           group_referral, load_key, offset_terms, polarity, run_points, settled,
                                            sized_variables, sizes_at, start_number)
 
 __all__ = ["CornerFailure", "Design", "ModelError", "Sizes", "from_decibels", "group_referral", "load_key"]
@@ -756,12 +756,8 @@ def hand_checks(spec, design, values, simulated):
     output resistances and the output devices take the gates' signals in that ratio. Each
     compensation capacitor feeds its cascode's source, so the two act in parallel on gm1.
     """
-    cascode = values["gm_m4b"] + values["gmbs_m4b"]
-    share = cascode / (cascode + values["gds_m3b"] + values["gds_m1b"])
-    below = 1 / (values["gds_m3b"] + values["gds_m1b"])
-    r_up = (1 + (values["gm_m4b"] + values["gmbs_m4b"]) / values["gds_m4b"]) * below + 1 / values["gds_m4b"]
-    r_down = (1 + (values["gm_m5b"] + values["gmbs_m5b"]) / values["gds_m5b"]) / values["gds_m6b"] \
-        + 1 / values["gds_m5b"]
+    points = run_points(values, ("M1B", "M3B", "M4B", "M5B", "M6B"))
+    r_up, r_down, share = fold_resistances(points)
     follow = values["gm_mcp"] / values["gm_mcn"]
     a1 = values["gm_m1b"] * share / (1 / r_up + follow / r_down)
     a2 = (values["gm_mpo"] + follow * values["gm_mno"]) / (values["gds_mpo"] + values["gds_mno"] + 1 / spec.rload)

@@ -545,6 +545,12 @@ def fold_resistances(points):
     return r_up, r_down, share
 
 
+def run_points(values, names):
+    """gm, gmb and gds of devices from the values that an op run printed"""
+    return {name: {"GM": values[f"gm_{name.lower()}"], "GMB": values[f"gmbs_{name.lower()}"],
+                   "GDS": values[f"gds_{name.lower()}"]} for name in names}
+
+
 def offset_terms(pelgrom, kinds, offset_devices, sizes, points, referral, temp):
     """Each group's input offset sigma in mV at its own gm/ID, referred through gm / gm1"""
     gm1 = points["M1B"]["GM"]

@@ -61,7 +61,7 @@ at every corner and compares each prediction with ngspice:
 `make verify-check` runs it in CI and fails unless every miss stands in `signoff/pending`. The
 comparison is in `doc/core_verify.md`.
 
-The class-AB op-amp has its spec in `specs/classab.toml` and is sized and verified the same way:
+The class-AB op-amp has its spec in `specs/classab.toml` and uses the same commands:
 
     padim floors specs/classab.toml      # every path at every corner, and a run of the stage alone where it has no window
     padim size specs/classab.toml        # the floors, first cut, search and sizing/classab.toml

@@ -164,8 +164,8 @@ where the model predicts 61.3, the largest error of the margins; the 52 degree r
 
 Beside the table, each corner's op run gives a hand value of the DC gain (a1 times (gm(MPO) + k
 gm(MNO)) / (gds(MPO) + gds(MNO)), with k = gm(MCP)/gm(MCN)) and of the GBW (gm1 s / (2 pi 2 Cc)).
-They lie within 10 % of the simulated figures at every corner (the DC gain's hand value is 1.4 to
-8.8 % low, the GBW's within 1.7 %). Three tests in `tests/test_classab.py` hold the tt run against hand
+They lie within 10 % of the simulated figures at every corner (the DC gain's hand value is 1.2 to
+8.8 % low, the GBW's within 1.3 %). Three tests in `tests/test_classab.py` hold the tt run against hand
 values from the tables (values printed in the CI log):
 
 | Check | By hand | op run |
