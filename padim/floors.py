@@ -294,7 +294,7 @@ def stage_deck(tables, variant, corner, kit_name="sky130A"):
     mean_n = math.sqrt(size["out_n"][1] * size["control_n"][1])
     fold = 2 * CONTROL
     lines = [f"class-AB output stage of variant {variant.name} at {corner}",
-             f".lib {kit.model_library(kit_name)} {process.process}",
+             *kit.model_section(process.process, kit_name),
              f".temp {process.temp}",
              "vdd vdd 0 1.2",
              "* An ideal servo adds the current into YN that holds the unloaded output at mid-supply,",

@@ -64,8 +64,7 @@ def kit_path(kit="sky130A"):
     """The kit's folder, refusing a kit that is not on this machine"""
     root = pdk_root()
     path = root / kit
-    library = path / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not kit.startswith("sky130") or not library.is_file():
+    if not kit.startswith("sky130") or not path.is_dir():
         present = sorted(entry.name for entry in root.iterdir()) if root.is_dir() else []
         raise KitError(f"kit {kit!r} is not on this machine; {root} holds "
                        f"{', '.join(present) or 'nothing'}, and padim knows only sky130A")
@@ -73,8 +72,53 @@ def kit_path(kit="sky130A"):
 
 
 def model_library(kit="sky130A"):
-    """The combined model library, which ngspice loads several times faster than the split one"""
-    return kit_path(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    """The combined model library, whose sections padim reads"""
+    library = kit_path(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise KitError(f"kit {kit!r} has no model library {library}")
+    return library
+
+
+def read_section(library, section):
+    """The lines of one section of a model library, with each include by its absolute path
+
+    ngspice reads every section of a library that a deck names with .lib (seconds before the first
+    analysis here), so padim writes the chosen section's own lines into its decks instead.
+    """
+    library = Path(os.path.abspath(library))
+    if not library.is_file():
+        raise KitError(f"no model library {library}")
+    lines = library.read_text().splitlines()
+    heads = {words[1]: index for index, words in enumerate(line.split() for line in lines)
+             if len(words) == 2 and words[0].lower() == ".lib"}
+    if section not in heads:
+        raise KitError(f"{library} has no section {section!r}; its sections are {', '.join(heads)}")
+
+    # Copy the section, writing includes by their absolute path
+    start = heads[section]
+    model = [f"* section {section} of {library}"]
+    for number, line in enumerate(lines[start + 1:], start + 2):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".endl" and words[1] == section:
+            return model
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".param":
+            model.append(line.strip())
+        elif words[0].lower() == ".include" and len(words) == 2:
+            path = library.parent / words[1].strip("'\"")
+            if not path.is_file():
+                raise KitError(f"{library}, line {number}: section {section!r} includes {path}, which is missing")
+            model.append(f".include {path}")
+        else:
+            raise KitError(f"{library}, line {number}: a line that padim does not read in section "
+                           f"{section!r}: {line.strip()}")
+    raise KitError(f"{library}: section {section!r} has no .endl")
+
+
+def model_section(section, kit="sky130A"):
+    """The model lines of one section of the kit, for a deck in place of .lib"""
+    return read_section(model_library(kit), section)
 
 
 def device(name):

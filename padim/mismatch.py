@@ -143,7 +143,7 @@ def instance_line(name, drain, gate, dev, size):
 def nominal_deck(dev, temp, sizes, kit_name="sky130A"):
     sign = dev.polarity
     lines = [f"nominal {dev.name} at tt {temp} C for the Pelgrom fit",
-             f".lib {kit.model_library(kit_name)} tt",
+             *kit.model_section("tt", kit_name),
              f".temp {temp}",
              "vg g 0 dc 0",
              f"vd d 0 dc {sign * VDS:g}"]
@@ -163,7 +163,7 @@ def sample_deck(dev, temp, size, pairs, seed, gates, kit_name="sky130A"):
     """
     sign = dev.polarity
     lines = [f"{pairs} pairs of {dev.name} {size.label} at tt {temp} C, mismatch seed {seed}",
-             f".lib {kit.model_library(kit_name)} tt_mm",
+             *kit.model_section("tt_mm", kit_name),
              f".temp {temp}",
              f".option seed={seed}",
              f"vg g 0 dc {sign * gates[0]:.6f}",

@@ -57,9 +57,8 @@ def instance(index, dev):
 def deck(dev, corner, width, kit_name="sky130A"):
     """One ngspice deck that sweeps every L of the grid at one corner and finger width"""
     sign = dev.polarity
-    library = kit.model_library(kit_name)
     lines = [f"characterise {dev.name} at {corner.name}, one finger of {width:g} um",
-             f".lib {library} {corner.process}",
+             *kit.model_section(corner.process, kit_name),
              f".temp {corner.temp}",
              "vg g 0 dc 0 ac 1",
              "vd d 0 dc 0",

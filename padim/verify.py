@@ -105,7 +105,7 @@ def corner_deck(model, spec, corner, kit_name="sky130A"):
     loads = spec.cload
     netlist, control = bench_lines(model, spec)
     lines = [f"{spec.name} verify at {corner}",
-             f".lib {kit.model_library(kit_name)} {table_corner.process}",
+             *kit.model_section(table_corner.process, kit_name),
              f".temp {table_corner.temp}",
              ".include core.spice",
              f"vdd vdd 0 {spec.supply:g}",
@@ -160,7 +160,7 @@ def sample_deck(spec, first, count, seed, kit_name="sky130A"):
     """Op-amps as unity-gain followers at the sizing corner with mismatch, each its own instance"""
     table_corner = kit.corner(spec.table_corner(spec.sizing_corner))
     lines = [f"{spec.name} offset samples {first} to {first + count - 1}, mismatch seed {seed}",
-             f".lib {kit.model_library(kit_name)} {table_corner.process}_mm",
+             *kit.model_section(f"{table_corner.process}_mm", kit_name),
              f".temp {table_corner.temp}",
              f".option seed={seed}",
              ".include core.spice",
@@ -181,7 +181,7 @@ def shift_deck(model, spec, kit_name="sky130A"):
     """Followers without mismatch, one plain and one with 1 mV at a device's gate for each group"""
     table_corner = kit.corner(spec.table_corner(spec.sizing_corner))
     lines = [f"{spec.name} offset terms at {spec.sizing_corner}, 1 mV at one gate of each group",
-             f".lib {kit.model_library(kit_name)} {table_corner.process}",
+             *kit.model_section(table_corner.process, kit_name),
              f".temp {table_corner.temp}",
              ".include shifts.spice",
              f"vdd vdd 0 {spec.supply:g}",

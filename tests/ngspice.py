@@ -1,19 +1,24 @@
 """Bench runs in batch ngspice for the tests"""
 
-import os
 import re
 import subprocess
 import tempfile
 from pathlib import Path
 
+from padim import kit
+
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT_LIB = kit.model_library()
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def models(section):
+    """The kit's section as include lines, which start in a fraction of the time of .lib"""
+    return "\n".join(kit.model_section(section))
 
 
 def kit_parameter(name, models="models_global.spice"):
@@ -57,7 +62,7 @@ def bench_deck(bench, cells, section="tt", temp=27, vdd=1.2, seeds=0, extra=()):
     lines = Path(bench).read_text().splitlines()
     title, body = lines[0], lines[1:]
     section = f"{section}_mm" if seeds else section
-    head = [title, f".lib {KIT_LIB} {section}", f".temp {temp}", f".param vdd={vdd}"]
+    head = [title, models(section), f".temp {temp}", f".param vdd={vdd}"]
     head += [f".include {Path(cell).resolve()}" for cell in cells]
     head += list(extra)
     if seeds:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice import KIT_LIB, ROOT, SpiceError, bench_deck, run_deck
+from ngspice import ROOT, SpiceError, bench_deck, models, run_deck
 
 SCHEMATIC = ROOT / "netlist" / "input_chopper.spice"
 PLANTED = ROOT / "tests" / "cases" / "input_chopper_planted.spice"
@@ -40,7 +40,7 @@ def test_schematic_matches_sizes():
 def direct_gate(section, temp):
     fingers = SIZES["fingers"]
     deck = f"""one transmission gate at a 0.6 V common mode
-.lib {KIT_LIB} {section}
+{models(section)}
 .temp {temp}
 vdd vdd 0 1.2
 va a 0 0.6

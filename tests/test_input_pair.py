@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice import KIT_LIB, ROOT, SpiceError, bench_deck, kit_parameter, run_deck
+from ngspice import ROOT, SpiceError, bench_deck, kit_parameter, models, run_deck
 from padim.mismatch import coefficients, vgs_sigma
 from padim.table import open_table
 
@@ -47,7 +47,7 @@ def test_schematic_matches_sizes():
 
 def direct_device(section="tt", temp=27):
     deck = f"""one input device at 3 uA
-.lib {KIT_LIB} {section}
+{models(section)}
 .temp {temp}
 vd d 0 0.9
 vg g 0 0.6

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from ngspice import KIT_LIB, ROOT, kit_parameter, run_deck
+from ngspice import ROOT, kit_parameter, models, run_deck
 from padim import cli, kit, mismatch
 from padim.mismatch import Curve, MismatchError, Size, SizeResult
 from padim.table import open_table
@@ -358,7 +358,7 @@ def mult_deck(mult):
     """Pairs of 5/1 x 8 fingers, written with a given mult, each device's VT read at one bias"""
     dev = kit.device("nfet_01v8_lvt")
     lines = [f"{MULT_PAIRS} pairs of {dev.name} 5/1 m=8 mult={mult}",
-             f".lib {KIT_LIB} tt_mm",
+             models("tt_mm"),
              ".temp 27",
              f".option seed={MULT_SEED}",
              "vg g 0 dc 0.6",
@@ -406,7 +406,7 @@ def diode_deck(dev, density, seed):
     """Diode-connected pairs at a forced current, one device a node, source and body at 0"""
     current = density * DIODE_W
     lines = [f"{DIODE_PAIRS} diode pairs of {dev.name} {DIODE_W:g}/{DIODE_L:g} at {density * 1e6:g} uA/um",
-             f".lib {KIT_LIB} tt_mm",
+             models("tt_mm"),
              ".temp 27",
              f".option seed={seed}"]
     for index in range(2 * DIODE_PAIRS):

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ngspice import KIT_LIB, ROOT, run_deck
+from ngspice import KIT_LIB, ROOT, models, run_deck
 from padim import kit
 from padim.table import Table, TableError, TableSet, open_table
 
@@ -66,7 +66,7 @@ def point_deck(device, corner, points):
     dev = kit.device(device)
     section = kit.corner(corner)
     lines = [f"{dev.name}, one finger of {WIDTH:g} um at {len(points)} bias points, {corner}",
-             f".lib {KIT_LIB} {section.process}",
+             models(section.process),
              f".temp {section.temp}"]
 
     # One device a point, each with its own sources and the source at ground
@@ -188,7 +188,7 @@ FINGER_MISSES = {
 
 
 def bench_deck():
-    lines = ["forced current and four-finger devices at tt27", f".lib {KIT_LIB} tt", ".temp 27"]
+    lines = ["forced current and four-finger devices at tt27", models("tt"), ".temp 27"]
     for device, dev in kit.DEVICES.items():
         tag = device[0]
         sign = dev.polarity
@@ -372,7 +372,7 @@ def test_plot_writes_png(table_folder, tmp_path, corners):
 def admittance_deck(device, length, vgs, vds):
     """One finger at a bias, driven in turn at its gate, drain and source at 1 MHz"""
     dev = kit.device(device)
-    lines = [f"{dev.name} admittances", f".lib {KIT_LIB} tt", ".temp 27",
+    lines = [f"{dev.name} admittances", models("tt"), ".temp 27",
              f"vg g 0 dc {vgs:g} ac 0", f"vd d 0 dc {vds:g} ac 0", "vs s 0 dc 0 ac 0",
              f"xm d g s 0 {dev.model} w={WIDTH:g} l={length:g} nf=1 mult=1 m=1", ".control"]
     for terminal in ("g", "d", "s"):

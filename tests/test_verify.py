@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from helpers import refused
-from ngspice import ROOT
+from ngspice import ROOT, models
 from padim import kit, size
 from padim import spec as specs
 from padim import verify
@@ -218,7 +218,7 @@ def injection_deck(spec, corner):
     table_corner = kit.corner(spec.table_corner(corner))
     supply, ibias, rload = f"{spec.supply:g}", f"{spec.ibias:g}", f"{spec.rload:g}"
     lines = [f"core loop gain by injection at {corner}",
-             f".lib {kit.model_library()} {table_corner.process}",
+             models(table_corner.process),
              f".temp {table_corner.temp}",
              ".include core.spice",
              f"vdd vdd 0 {supply}",

@@ -2,9 +2,11 @@
 
 padim sizes transistors by gm/ID from lookup tables of the two devices that the amplifier uses,
 `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`. A table holds one device at one
-corner and one finger width. It is built by a single batch ngspice run on the kit's combined model
-library (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`), in which one device of each
-length of the grid sits behind its own drain source. The quantities are stored for one finger
+corner and one finger width. It is built by a single batch ngspice run, in which one device of each
+length of the grid sits behind its own drain source. The deck loads the corner's section of the
+kit's combined model library (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`) as that
+section's own `.param` and `.include` lines, which `padim.kit.model_section` reads from the library
+at run time. The quantities are stored for one finger
 (nf = 1) of the table's width, and a lookup multiplies currents, conductances, capacitances and
 noise by the number of fingers that you give.
 
@@ -224,8 +226,13 @@ figures were measured on a copy of the deck that the first run wrote
 | Reading the raw files | `padim.sweep.read_runs` on the run folder, timed with `time.perf_counter` | 0.74 s | |
 | Writing the `.npz` | `numpy.savez_compressed` of the arrays | 1.8 s | |
 
-About 6.7 s of a table goes to loading the model library and one operating point, about 12.5 s to
-the nine DC sweeps and about 1 s to the noise analyses.
+About 6.7 s of a table went to loading the model library and one operating point, about 12.5 s to
+the nine DC sweeps and about 1 s to the noise analyses. Those runs loaded the kit with `.lib`, which
+makes ngspice read every section of the library. Since the deck holds the section's own lines, the
+same steps, run on core 0 on 2026-12-20 at a load of 4.4 with other runs on the other cores, took
+0.28 s for the netlist and one `op` (40 168 kB), 11.3 s for the whole deck, and 13.9 s for the
+command above. The tables that the two decks give are equal in every stored value (the 28 tables
+of `make tables-ci` were compared).
 
 ### The whole set
 
@@ -246,12 +253,11 @@ The run folders keep the raw files, so the whole set needs about 6.5 GB of disk 
 
 ### The CI subset
 
-`make tables-ci` builds with as many workers as its cores. Its two commands were run on two cores:
-
-    taskset -c 2,3 /usr/bin/time -v sh -c 'build/venv/bin/padim tables --out build/perf/ci --work build/perf/runs-ci --corners tt27 ss-40 ff125 sf-40 fs-40 --widths 5 --workers 2 && build/venv/bin/padim tables --out build/perf/ci --work build/perf/runs-ci --corners tt27 --widths 1 --workers 2'
-
-It took 157.1 s (padim's own times 126.7 s for the 10 tables at 5 um and 29.6 s for the 2 at
-1 um), 188 % CPU and a peak of 147 412 kB, at a load of 2.36 before the run.
+`make tables-ci` builds the 28 tables of the seven sizing corners at finger widths of 1 and 5 um,
+with as many workers as its cores. On cores 0 and 1, with other runs on the other cores, it took
+186 s (2026-12-20), and the tables were equal in every stored value to those of the same command
+with decks that loaded the kit with `.lib`. Its share of CI is in the step table of the page "CI
+budget" in this folder.
 
 ### Lookups
 
