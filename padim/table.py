@@ -36,7 +36,7 @@ class TableError(ValueError):
 class Table:
     """One device at one corner and one finger width"""
 
-    def __init__(self, path, device=None, finger_w=None):
+    def __init__(self, path, device=None, finger_w=None, corner=None):
         self.path = Path(path)
         if not self.path.is_file():
             folder = self.path.parent
@@ -79,6 +79,9 @@ class Table:
         if finger_w is not None and abs(float(finger_w) - self.finger_w) > 1e-9:
             raise TableError(f"table file {self.path} is for a finger width of "
                              f"{self.finger_w:g} um, not {finger_w:g} um")
+        if corner is not None and kit.corner(corner).name != self.corner:
+            raise TableError(f"table file {self.path} holds corner {self.corner}, not "
+                             f"{kit.corner(corner).name}")
 
         # Fields and their shapes
         grid = self.header["grid"]
@@ -300,7 +303,7 @@ class TableSet:
             path = folder / table_name(self.device.name, corner.name, self.finger_w)
             if corners is None and not path.exists():
                 continue
-            self.tables[corner.name] = Table(path, self.device.name, self.finger_w)
+            self.tables[corner.name] = Table(path, self.device.name, self.finger_w, corner.name)
         if not self.tables:
             present = sorted(path.name for path in folder.glob("*.npz")) if folder.is_dir() else []
             raise TableError(f"no table of {self.device.name} at {self.finger_w:g} um in {folder}; "
@@ -343,4 +346,5 @@ def open_table(folder, device, corner, finger_w):
     """The table of one device, corner and finger width in a folder"""
     dev = kit.device(device)
     width = kit.finger_width(finger_w)
-    return Table(Path(folder) / table_name(dev.name, kit.corner(corner).name, width), dev.name, width)
+    section = kit.corner(corner).name
+    return Table(Path(folder) / table_name(dev.name, section, width), dev.name, width, section)

@@ -94,6 +94,44 @@ def test_pfet_file_opened_as_nfet(table_folder, tmp_path):
             NFET_TABLE, "holds pfet_01v8_lvt", "not nfet_01v8_lvt")
 
 
+@pytest.mark.parametrize("held,asked", [("fs-40", "sf-40"), ("sf-40", "fs-40")])
+def test_pfet_file_of_mirrored_corner_refused(table_folder, tmp_path, held, asked):
+    """The pfet table of one skew corner, copied under the name of the other, is refused by every
+    way of opening it"""
+    source = table_folder / f"pfet_01v8_lvt_{held}_w5.npz"
+    path = tmp_path / f"pfet_01v8_lvt_{asked}_w5.npz"
+    path.write_bytes(source.read_bytes())
+    words = (str(path), f"holds corner {held}", f"not {asked}")
+    refused(TableError, lambda: open_table(tmp_path, "pfet_01v8_lvt", asked, 5), *words)
+    refused(TableError, lambda: TableSet(tmp_path, "pfet_01v8_lvt", 5, [asked]), *words)
+    refused(TableError, lambda: TableSet(tmp_path, "pfet_01v8_lvt", 5), *words)
+    refused(TableError, lambda: Table(source, corner=asked), str(source), f"holds corner {held}",
+            f"not {asked}")
+
+    # Open the right file at its own corner
+    assert open_table(table_folder, "pfet_01v8_lvt", held, 5).corner == held
+    assert Table(source, "pfet_01v8_lvt", 5, held).corner == held
+    assert list(TableSet(table_folder, "pfet_01v8_lvt", 5, [held, asked]).tables) == [held, asked]
+
+
+@pytest.mark.parametrize("corner", ["tt125", "ss27", "TT27", 27, None])
+def test_table_file_whose_header_names_another_corner(table_folder, tmp_path, corner):
+    fields = table_fields(table_folder)
+    header = json.loads(str(fields["header"]))
+    header["corner"] = corner
+    fields["header"] = np.array(json.dumps(header))
+    path = tmp_path / NFET_TABLE
+    np.savez(path, **fields)
+    refused(TableError, lambda: open_table(tmp_path, "nfet_01v8_lvt", "tt27", 5),
+            str(path), f"holds corner {corner}", "not tt27")
+
+    # Write the header back with its own corner, which opens
+    header["corner"] = "tt27"
+    fields["header"] = np.array(json.dumps(header))
+    np.savez(path, **fields)
+    assert open_table(tmp_path, "nfet_01v8_lvt", "tt27", 5).corner == "tt27"
+
+
 def test_garbled_table_file(tmp_path):
     path = tmp_path / NFET_TABLE
     path.write_bytes(np.random.default_rng(20).bytes(8192))
