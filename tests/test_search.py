@@ -2,6 +2,7 @@
 
 import math
 import tomllib
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -110,6 +111,106 @@ def test_slack_row_split_by_device(tables):
     values = model.SPLIT_FIGURES["slack_mv"](result)
     assert len(values) == len(model.DEVICES)
     assert min(values) == pytest.approx(result.figures["slack_mv"])
+
+
+# The worst row and corner that the search reports
+
+# Three rows, the middle one split over three devices, at four corners
+WORST_ROWS = [Row("gbw_mhz", minimum=1.0), Row("slack_mv", minimum=50.0), Row("offset_mv", maximum=0.8)]
+WORST_CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold"]
+WORST_DEVICES = ("M1A", "M4A", "M5A")
+
+# Sites (row, device line within the row, corner) of the least margin and of a smaller miss
+WORST_SITES = {
+    "worst row first, worst corner last": ((0, 0, 3), (2, 0, 0)),
+    "worst row last, worst corner first": ((2, 0, 0), (0, 0, 3)),
+    "worst device last of its row": ((1, 2, 1), (0, 0, 3)),
+    "worst device in the middle of its row, corner first": ((1, 1, 0), (2, 0, 3)),
+}
+
+
+def stub_search():
+    """A model and a spec with the rows and corners above, and one variable"""
+    variable = model.Variable("i_tail", 6.0, 3.0, 12.0, "stub")
+    stub = SimpleNamespace(SPLIT_FIGURES={"slack_mv": None}, DEVICES=WORST_DEVICES,
+                           search_variables=lambda base, spec, tables: [variable])
+    spec = SimpleNamespace(rows=WORST_ROWS, corners=WORST_CORNERS, sizing_corner="tt",
+                           search={"iterations": 0, "penalty": 10.0, "reach": 2.0})
+    return stub, spec, variable
+
+
+def planted_margins(worst, other):
+    """Distinct positive margins, each line's least at another corner, with two misses planted"""
+    offsets = np.cumsum([0, 1, len(WORST_DEVICES), 1])
+    lines, corners = np.meshgrid(np.arange(offsets[-1]), np.arange(len(WORST_CORNERS)), indexing="ij")
+    margins = 0.1 + 0.05 * lines + 0.01 * ((lines + corners) % len(WORST_CORNERS))
+    for (row, line, corner), value in ((worst, -0.3), (other, -0.1)):
+        margins[offsets[row] + line, corner] = value
+    return offsets, margins
+
+
+def stubbed_evaluate(margins):
+    def evaluate(self, z, keep=False):
+        results = {corner: SimpleNamespace(failure=None) for corner in WORST_CORNERS}
+        return 10.0, margins, object(), results
+    return evaluate
+
+
+def expected_worst(offsets, margins, index):
+    """A row's least margin over every line and corner, and its corner"""
+    block = margins[offsets[index]:offsets[index + 1]]
+    column = int(np.argmin(block.min(axis=0)))
+    return float(block.min()), WORST_ROWS[index].figure, WORST_CORNERS[column]
+
+
+@pytest.mark.parametrize("case", list(WORST_SITES))
+def test_worst_row_and_corner(monkeypatch, case):
+    offsets, margins = planted_margins(*WORST_SITES[case])
+    monkeypatch.setattr(search.Problem, "evaluate", stubbed_evaluate(margins))
+    stub, spec, variable = stub_search()
+    problem = search.Problem(stub, spec, None, None, None, [variable], 1.5)
+    assert list(problem.offsets) == list(offsets)
+    z = np.zeros(1 + len(WORST_ROWS))
+
+    # Compare every row's worst and the point's worst with a search of the whole array
+    for index, row in enumerate(WORST_ROWS):
+        assert problem.worst_of(z, row) == expected_worst(offsets, margins, index), row.figure
+    row, _, corner = WORST_SITES[case][0]
+    least = (-0.3, WORST_ROWS[row].figure, WORST_CORNERS[corner])
+    print(f"  {case}: worst {least[1]} at {least[2]}; the search gives {problem.worst(z)}")
+    assert problem.worst(z) == least
+
+
+@pytest.mark.parametrize("case", list(WORST_SITES))
+def test_search_reports_worst_row_and_corner(monkeypatch, case):
+    """The progress line and the first cut's misses name the least margin and its corner"""
+    offsets, margins = planted_margins(*WORST_SITES[case])
+    monkeypatch.setattr(search.Problem, "evaluate", stubbed_evaluate(margins))
+    stub, spec, _ = stub_search()
+    lines = []
+    outcome = search.search(stub, spec, None, None, None, 1.5, log=lines.append, workers=1)
+    row, _, corner = WORST_SITES[case][0]
+    figure, corner = WORST_ROWS[row].figure, WORST_CORNERS[corner]
+    print("\n".join(f"  {text}" for text in lines if "worst" in text or "misses" in text))
+    assert outcome.history[0][2:] == (-0.3, figure, corner)
+    assert f"worst {figure} at {corner} (-30.00 % of its limit)" in "\n".join(lines)
+
+    # Name each missed row at the corner of its least margin
+    misses = [text for text in lines if text.startswith("the first cut misses")]
+    assert len(misses) == 2
+    for index in range(len(WORST_ROWS)):
+        least, figure, corner = expected_worst(offsets, margins, index)
+        if least < 0:
+            assert f"misses {figure} by {-least * 100:.2f} % of its limit at {corner};" in "\n".join(misses)
+
+
+def test_worst_of_unknown_row_refused(monkeypatch):
+    _, margins = planted_margins(*WORST_SITES["worst device last of its row"])
+    monkeypatch.setattr(search.Problem, "evaluate", stubbed_evaluate(margins))
+    stub, spec, variable = stub_search()
+    problem = search.Problem(stub, spec, None, None, None, [variable], 1.5)
+    with pytest.raises(ValueError):
+        problem.worst_of(np.zeros(1 + len(WORST_ROWS)), Row("pm_deg_3p", minimum=60.0))
 
 
 # The search on a small spec
