@@ -13,11 +13,20 @@ vph1 ph1 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2.02u 0 2.021u {vdd})
 vph1b ph1b 0 pwl(0 0 1u 0 1.001u {vdd} 2.02u {vdd} 2.021u 0)
 vph2 ph2 0 pwl(0 0 1.02u 0 1.021u {vdd} 2u {vdd} 2.001u 0)
 vph2b ph2b 0 pwl(0 {vdd} 1.02u {vdd} 1.021u 0 2u 0 2.001u {vdd})
+
+* Place corners every 0.25 ns through each clock edge on a source that drives nothing. ngspice
+* restarts with a short step after every corner, so the 5 ns step limit still resolves the edges.
+vedges edges 0 pwl(0 0
++ 1u 0 1.00025u 1 1.0005u 0 1.00075u 1 1.001u 0
++ 1.02u 0 1.02025u 1 1.0205u 0 1.02075u 1 1.021u 0
++ 2u 0 2.00025u 1 2.0005u 0 2.00075u 1 2.001u 0
++ 2.02u 0 2.02025u 1 2.0205u 0 2.02075u 1 2.021u 0)
+
 xdut in1 in2 out1 out2 ph1 ph1b ph2 ph2b vdd 0 input_chopper
 
 .control
 set num_threads=1
-tran 0.1n 2.1u 0 0.5n
+tran 0.1n 2.1u 0 5n
 
 * PH1 edge, outputs held by IN1 and IN2 before it
 meas tran before1 find v(out1) at=0.99u

@@ -169,16 +169,22 @@ nfets form one row and the pfets one row in an n-well above it. The right half o
 the left with IN1 and IN2 and OUT1 and OUT2 exchanged, so both outputs see the same wiring and the
 same coupling to the clock lines.
 
-| Row | Bench figure | Limit | Extracted layout |
-|---|---|---|---|
-| `ch1_ron` | on-resistance of each of the four gates, 1 mV across at 0.6 V | at most 25 kOhm at every corner | 16.11 kOhm at ss_cold, 0.37 kOhm at least (ff_hot) |
-| `ch1_charge_ph1_mc` | OUT1's charge less OUT2's when PH1 opens, 1 pF on each output | mean +/- 3 sigma within +/- 2 fC | -0.32 to +0.32 fC |
-| `ch1_charge_ph2_mc` | the same when PH2 opens | mean +/- 3 sigma within +/- 2 fC | -0.42 to +0.38 fC |
-| Area | | | 399.1 um2 (22.9 um x 17.3 um) |
+| Row | Bench figure | Limit | Extracted layout | Former 0.5 ns step |
+|---|---|---|---|---|
+| `ch1_ron` | on-resistance of each of the four gates, 1 mV across at 0.6 V | at most 25 kOhm at every corner | 16.11 kOhm at ss_cold, 0.37 kOhm at least (ff_hot) | |
+| `ch1_charge_ph1_mc` | OUT1's charge less OUT2's when PH1 opens, 1 pF on each output | mean +/- 3 sigma within +/- 2 fC | -0.3205 to +0.3179 fC, sigma 0.1064 fC | -0.3195 to +0.3163 fC, sigma 0.1060 fC |
+| `ch1_charge_ph2_mc` | the same when PH2 opens | mean +/- 3 sigma within +/- 2 fC | -0.4182 to +0.3787 fC, sigma 0.1328 fC | -0.4173 to +0.3771 fC, sigma 0.1324 fC |
+| Area | | | 399.1 um2 (22.9 um x 17.3 um) | |
 
-The figures are from `signoff sim signoff/chopper_ia.toml ch1_ron` and `... ch1_charge --samples
-40` on the layout extracted with wire resistance (2026-12-19). Each output takes about -10.8 fC when
-its gate opens. The 2 fC limit keeps the residual offset of the injection, about 2 fchop R dq, under
+The `ch1_ron` figures are from `signoff sim signoff/chopper_ia.toml ch1_ron` on the layout extracted
+with wire resistance (2026-12-19). The charge figures are from `signoff sim signoff/chopper_ia.toml
+ch1_charge --samples 40` on the same layout (2026-12-20), run once with the bench's present 5 ns
+step limit and once with its former 0.5 ns limit. A source in the bench that drives nothing has pwl
+corners every 0.25 ns through each 1 ns clock edge, so that ngspice still takes short steps at the
+edges. Between the two runs, dq1_fc and dq2_fc of one sample differ by at most 1.5 aF. One run of
+one sample (tt_sample_1) takes 2.7 s on one core, against about 15 s with the 0.5 ns limit, and the
+40 samples took 60 s on two cores instead of 7 minutes. Each output takes about -10.8 fC when its
+gate opens. The 2 fC limit keeps the residual offset of the injection, about 2 fchop R dq, under
 5 uV at 50 kHz with 25 kOhm of source and switch resistance.
 
 ## Feedback array
