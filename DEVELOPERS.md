@@ -26,6 +26,13 @@ own, and CI prints them. Remove a row in the change that builds or meets its ite
 Own test inputs go in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults
 in `tests/faults/`, each a patch whose first lines say that it is a deliberate test bug.
 
+## Decks
+A deck that padim or a test writes loads the kit's corner as the section's own lines, from
+`padim.kit.model_section("tt")` (in the tests, `models("tt")` of `tests/ngspice.py`). Never load
+the combined library with `.lib`, because ngspice then reads every section of it and needs seconds
+before the first analysis, against about 0.3 s for the section alone. Give each ngspice run one
+thread (`set num_threads=1`), a run folder of its own and a fixed seed.
+
 ## While designing
 
     signoff sim signoff/chopper_ia.toml pair_op --corner ss_cold --schematic
