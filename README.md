@@ -91,7 +91,8 @@ The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, a row each with its
 reason; the project is not signed off while that list holds a row. `.ci/run` runs the tests, builds
 every cell, runs `signoff run signoff/chopper_ia.toml` whole and prints the pending list and the time
-of each step.
+of each step. The step times on two cores, before and after the kit's sections replaced `.lib`, are in
+`doc/ci_budget.md`.
 
 ## Own layout checks
 

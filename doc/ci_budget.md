@@ -1,0 +1,48 @@
+# CI budget
+
+`.ci/run` must end within 60 minutes on a machine of two cores with at least 10 minutes to spare,
+and the project's own steps (setup, tests, Pelgrom rebuild, sizing rebuild and both verify runs)
+must take at most 12 of them. Each step is timed by `.ci/run` itself, which prints the table at its
+end.
+
+## Step times
+
+Both runs were made on 2026-12-20 on a fresh clone of main with an empty HOME, held to two cores
+of an eight-core machine while other runs used the remaining cores:
+
+    git clone /work/main /work/ci_after
+    cd /work/ci_after && env HOME= taskset -c 6,7 bash .ci/run
+
+| Step | Before, 3bf38e7 | After, 848480a |
+|---|---|---|
+| setup | 25 s | 21 s |
+| test: 28 tables of `make tables-ci` | 312 s | 159 s |
+| test: pytest | 368 s (328 passed, 6 xfailed) | 159 s (354 passed, 6 xfailed) |
+| test, whole step | 683 s | 321 s |
+| pelgrom (36 runs) | 115 s | 40 s |
+| sizing (search, no ngspice) | 57 s | 48 s |
+| verify (core) | 68 s | 26 s |
+| classab (verify) | 79 s | 41 s |
+| Project's own steps | 1027 s (17.1 min) | 497 s (8.3 min) |
+| layout and checks | 3 s | 3 s |
+| signoff | 438 s | 136 s |
+| Total | 1468 s (24.5 min) | 636 s (10.6 min) |
+
+The same commit 3bf38e7 took 2955 s on two cores at the end of release 1 (the project's own steps
+2130 s, signoff 819 s), on the machine of an earlier session. Times from different machines can
+differ by a factor of two, so compare steps only within one table.
+
+## What changed
+
+Every deck that padim and the tests write now loads the kit's corner as the section's own `.param`
+and `.include` lines, which `padim.kit.model_section` reads from the combined library at run time.
+With `.lib`, ngspice reads every section of the library before it starts. One table deck now loads
+in 0.28 s instead of about 6.7 s, and the 28 tables came out equal in every stored value. The
+Pelgrom rebuild and the sizing rebuild still equal their committed files.
+
+In signoff, `ch1_charge` ran 47 times with a 0.5 ns step limit. With a 5 ns limit and breakpoints
+through each clock edge, one run takes 2.7 s on one core instead of about 15 s, and the 40 samples
+move by at most 1.5 aF against a 2 fC limit (the figures are in the README's input chopper section).
+
+The project's own steps ended under 12 minutes with these two changes, so neither parallel test
+workers nor a coarser table grid was tried.
