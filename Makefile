@@ -8,8 +8,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := input_pair input_chopper feedback_array
 
-.PHONY: all setup layout checks run test tables tables-ci pelgrom pelgrom-check sizing sizing-check verify-check \
-	sizing-classab sizing-classab-check verify-classab floors plots clean
+.PHONY: all setup layout checks run test tables tables-ci passives pelgrom pelgrom-check sizing sizing-check verify-check \
+	netlist netlist-check sizing-classab sizing-classab-check verify-classab floors plots clean
 
 all: layout
 
@@ -35,11 +35,18 @@ PADIM := $(VENV)/bin/padim
 
 tables: setup
 	$(PADIM) tables --out $(TABLES)
+	$(PADIM) passives --out $(TABLES)/passives.toml --work build/runs/passives
 
 # The CI drops the tables' run folders, because every planted fault copies the build folder
 tables-ci: setup
 	$(PADIM) tables --out $(TABLES) --corners tt27 ss-40 ss125 ff-40 ff125 sf-40 fs-40 --widths 1 5
 	rm -rf build/runs/tables
+	$(PADIM) passives --out $(TABLES)/passives.toml --work build/runs/passives
+	rm -rf build/runs/passives
+
+# The MiM capacitor and res_high_po at every locked corner, beside the tables
+passives: setup
+	$(PADIM) passives --out $(TABLES)/passives.toml --work build/runs/passives
 
 # Pelgrom coefficients: the committed file, and a rebuild that must equal it
 pelgrom: setup
@@ -56,6 +63,18 @@ sizing: setup
 sizing-check: setup
 	$(PADIM) size specs/core.toml --tables $(TABLES) --out build/sizing/core.toml
 	diff -u sizing/core.toml build/sizing/core.toml && echo "sizing: the rebuild equals sizing/core.toml"
+
+# Core netlist and cell sizes from the committed sizing: the committed files, and a rebuild that
+# must equal them
+netlist: setup
+	$(PADIM) netlist sizing/core.toml --netlist netlist/core_opamp.spice --sizes sizing/core_cells.toml
+
+netlist-check: setup
+	$(PYTHON) -m padim.cli netlist sizing/core.toml --netlist build/netlist/core_opamp.spice \
+		--sizes build/netlist/core_cells.toml
+	diff -u netlist/core_opamp.spice build/netlist/core_opamp.spice
+	diff -u sizing/core_cells.toml build/netlist/core_cells.toml
+	@echo "netlist: the rebuild equals netlist/core_opamp.spice and sizing/core_cells.toml"
 
 # Core predictions against ngspice; every miss must stand in signoff/pending. Run as a module
 # from the project's root, so that a planted fault in this copy's padim is the one that runs.

@@ -100,6 +100,14 @@ def verify(arguments):
     return 0
 
 
+def netlist(arguments):
+    from padim import netlist as netlisting
+
+    for path in netlisting.write(arguments.sizing, arguments.netlist, arguments.sizes):
+        print(f"wrote {path}", flush=True)
+    return 0
+
+
 def plot(arguments):
     from padim import plot as plotting
 
@@ -125,6 +133,22 @@ def floors(arguments):
           f"{time.monotonic() - started:.1f} s", flush=True)
     if arguments.report:
         print(f"wrote {flooring.report(spec, studies, runs, arguments.report, command)}", flush=True)
+    return 0
+
+
+def passives(arguments):
+    from padim import passives as passive
+
+    command = f"padim passives --limits {shlex.quote(str(arguments.limits))}"
+    if arguments.kit != "sky130A":
+        command += f" --kit {shlex.quote(arguments.kit)}"
+    print(f"padim passives: {passive.MIM} and {passive.RESISTOR} at the corners of {arguments.limits}, "
+          f"ratios against {passive.REFERENCE}", flush=True)
+    start = time.monotonic()
+    measured = passive.measure(arguments.limits, arguments.out, arguments.work, arguments.kit, command,
+                               progress=lambda line: print(line, flush=True))
+    print(f"wrote {measured.path}", flush=True)
+    print(f"padim passives: {len(measured.corners)} corners in {time.monotonic() - start:.1f} s", flush=True)
     return 0
 
 
@@ -183,6 +207,21 @@ def main(argv=None):
     check.add_argument("--report", type=Path, help="write the comparison as a Markdown page")
     check.add_argument("--expect", type=Path, help="fail unless the misses are exactly the padim:verify rows here")
     check.set_defaults(run=verify)
+
+    passive = commands.add_parser("passives", help="measure the MiM capacitor and res_high_po at every locked corner")
+    passive.add_argument("--limits", type=Path, default=Path("signoff/chopper_ia.limits.toml"))
+    passive.add_argument("--out", type=Path, default=Path("build/tables/passives.toml"))
+    passive.add_argument("--work", type=Path, default=Path("build/runs/passives"),
+                         help="one run folder a corner below this")
+    passive.add_argument("--kit", default="sky130A")
+    passive.set_defaults(run=passives)
+
+    cells = commands.add_parser("netlist", help="write a sized core as a subcircuit of kit devices and its cell sizes")
+    cells.add_argument("sizing", type=Path, help="sizing file, such as sizing/core.toml")
+    cells.add_argument("--netlist", type=Path, default=Path("netlist/core_opamp.spice"))
+    cells.add_argument("--sizes", type=Path, default=Path("sizing/core_cells.toml"),
+                       help="the sizes that the layout generators read")
+    cells.set_defaults(run=netlist)
 
     charts = commands.add_parser("plot", help="draw gm/ID charts from the tables")
     charts.add_argument("--tables", type=Path, default=Path("build/tables"))

@@ -148,3 +148,45 @@ def check_size(dev, length, width):
         raise KitError(f"{dev.name}: L = {length:g} um is below the least L of {dev.l_min:g} um")
     if width < dev.w_min - 1e-9:
         raise KitError(f"{dev.name}: W = {width:g} um is below the least W of {dev.w_min:g} um")
+
+
+# Resistor and capacitor sections, by the names of the locked corners and of the kit's rescap files
+RESCAP_SECTIONS = {"nom": "typical", "high": "high", "low": "low"}
+
+
+def corner_section(process, res="nom", cap="nom", mismatch=False, kit="sky130A"):
+    """The model lines of a process section with its own resistor and capacitor sections
+
+    The kit's process sections (ss, ff, ...) hold resistors and capacitors at nominal, while a
+    sign-off corner may put them high or low. The section's nominal parameter files and rescap
+    models are swapped for those of res and cap ("nom", "high" or "low"); mismatch takes the
+    process's _mm section.
+    """
+    for kind, value in (("res", res), ("cap", cap)):
+        if value not in RESCAP_SECTIONS:
+            raise KitError(f"no {kind} section {value!r}; the {kind} sections are "
+                           f"{', '.join(RESCAP_SECTIONS)}")
+    section = f"{process}_mm" if mismatch else process
+    library = model_library(kit)
+    lines = model_section(section, kit)
+
+    # Files to swap, relative to the library
+    rescap = f"rescap/res_{RESCAP_SECTIONS[res]}__cap_{RESCAP_SECTIONS[cap]}"
+    swaps = {"continuous/parameters_res_nom.spice": f"continuous/parameters_res_{res}.spice",
+             "continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{cap}.spice",
+             "rescap/res_typical__cap_typical.spice": f"{rescap}.spice",
+             "rescap/res_typical__cap_typical__lin.spice": f"{rescap}__lin.spice"}
+
+    # Replace each nominal include, which the section must hold exactly once
+    for old, new in swaps.items():
+        old_line = f".include {library.parent / old}"
+        new_path = library.parent / new
+        found = [index for index, line in enumerate(lines) if line == old_line]
+        if len(found) != 1:
+            held = f"includes {old} {len(found)} times" if found else f"does not include {old}"
+            raise KitError(f"section {section!r} of {library} {held}, so its res and cap cannot be set")
+        if not new_path.is_file():
+            raise KitError(f"res {res} and cap {cap} need {new_path}, which is missing")
+        lines[found[0]] = f".include {new_path}"
+    lines[0] += f", res {res}, cap {cap}"
+    return lines

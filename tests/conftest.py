@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 # Tables that `make tables-ci` builds and the table tests read
 CI_TABLES = [f"{device}_{corner}_w5.npz" for device in ("nfet_01v8_lvt", "pfet_01v8_lvt")
              for corner in ("tt27", "ss-40", "ff125", "sf-40", "fs-40")]
-CI_TABLES += ["nfet_01v8_lvt_tt27_w1.npz", "pfet_01v8_lvt_tt27_w1.npz"]
+CI_TABLES += ["nfet_01v8_lvt_tt27_w1.npz", "pfet_01v8_lvt_tt27_w1.npz", "passives.toml"]
 
 
 @pytest.fixture(scope="session")

@@ -1,0 +1,325 @@
+"""Netlist and cell sizes of the sized core"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from padim import kit
+from padim.topology import folded_cascode
+
+TOPOLOGY = "folded_cascode"
+SUBCIRCUIT = "core_opamp"
+NETLIST = Path("netlist/core_opamp.spice")
+CELL_SIZES = Path("sizing/core_cells.toml")
+DRAWN_CELLS = Path("sizing/provisional.toml")
+
+# The input pair is placed as the drawn input_pair cell (ports D1 D2 G1 G2 TAIL VSS)
+PAIR_CELL = "input_pair"
+PAIR_GROUP = "pair"
+PAIR_DEVICES = ("M1A", "M1B")
+
+DEVICE_KEYS = ("name", "group", "model", "drain", "gate", "source", "bulk", "finger_w", "l", "fingers", "mult")
+PASSIVE_KEYS = ("name", "model", "nodes", "w", "l", "mult")
+CELL_KEYS = ("device", "finger_w", "l", "fingers")
+
+# Tolerance of a size read from two files, in um
+SAME_UM = 1e-9
+
+
+@dataclass(frozen=True)
+class PassiveModel:
+    kind: str
+    terminals: int
+    width: float = None      # um, for a model whose name fixes the width
+
+
+PASSIVE_MODELS = {
+    "sky130_fd_pr__cap_mim_m3_1": PassiveModel("capacitor", 2),
+    "sky130_fd_pr__res_high_po_0p69": PassiveModel("resistor", 3, 0.69),
+}
+
+# Passives of the folded cascode: the kind of each and its nodes, as the model connects them
+PASSIVES = {
+    "CC": ("capacitor", ("CZ", "OUT")),
+    "RZ": ("resistor", ("B", "CZ", "VSS")),
+}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    group: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    finger_w: float
+    length: float
+    fingers: int
+
+    @property
+    def sizes(self):
+        return (self.model, self.finger_w, self.length, self.fingers)
+
+
+@dataclass(frozen=True)
+class Passive:
+    name: str
+    model: str
+    nodes: tuple
+    width: float
+    length: float
+    mult: int
+
+
+# Reading
+def read_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{what} {path} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise NetlistError(f"cannot read {what} {path}: {error}") from None
+
+
+def positive(value, where, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+        raise NetlistError(f"{where}: {key} must be a number above 0, not {value!r}")
+    return float(value)
+
+
+def whole(value, where, key):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise NetlistError(f"{where}: {key} must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def word(value, where, key):
+    if not isinstance(value, str) or not value or any(character.isspace() for character in value):
+        raise NetlistError(f"{where}: {key} must be a name without spaces, not {value!r}")
+    return value
+
+
+def tables(data, key, where):
+    entries = data.get(key)
+    if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
+        raise NetlistError(f"{where} has no [[{key}]] tables")
+    return entries
+
+
+def lacking(entry, keys, where):
+    missing = [key for key in keys if key not in entry]
+    if missing:
+        raise NetlistError(f"{where} lacks {', '.join(missing)}")
+
+
+def read_transistor(entry, index, where):
+    label = f"{where}, device {entry.get('name', index + 1)}"
+    lacking(entry, DEVICE_KEYS, label)
+    names = {key: word(entry[key], label, key) for key in DEVICE_KEYS[:7]}
+
+    # Check the model against the kit before the topology, so that a wrong kit is named as such
+    models = {device.model: device for device in kit.DEVICES.values()}
+    if names["model"] not in models:
+        raise NetlistError(f"{label}: the kit has no device {names['model']}; padim knows "
+                           f"{', '.join(models)}")
+
+    finger_w = positive(entry["finger_w"], label, "finger_w")
+    length = positive(entry["l"], label, "l")
+    fingers = whole(entry["fingers"], label, "fingers")
+    mult = whole(entry["mult"], label, "mult")
+    if mult != fingers:
+        raise NetlistError(f"{label}: mult = {mult} differs from fingers = {fingers}; every finger is "
+                           f"one unit of the device")
+    return Transistor(**names, finger_w=finger_w, length=length, fingers=fingers)
+
+
+def read_passive(entry, index, where):
+    label = f"{where}, passive {entry.get('name', index + 1)}"
+    lacking(entry, PASSIVE_KEYS, label)
+    name = word(entry["name"], label, "name")
+    model = word(entry["model"], label, "model")
+    if model not in PASSIVE_MODELS:
+        raise NetlistError(f"{label}: {model} is not a passive that padim places; it places "
+                           f"{', '.join(PASSIVE_MODELS)}")
+    kind = PASSIVE_MODELS[model]
+
+    nodes = entry["nodes"]
+    if not isinstance(nodes, list) or len(nodes) != kind.terminals:
+        raise NetlistError(f"{label}: nodes must be a list of {kind.terminals} nodes for a {kind.kind}, "
+                           f"not {nodes!r}")
+    nodes = tuple(word(node, label, "nodes") for node in nodes)
+
+    width = positive(entry["w"], label, "w")
+    length = positive(entry["l"], label, "l")
+    mult = whole(entry["mult"], label, "mult")
+
+    # The netlist gives no W for a model whose name fixes it, so refuse any other width
+    if kind.width is not None and abs(width - kind.width) > SAME_UM:
+        raise NetlistError(f"{label}: w = {width:g} um, but {model} is {kind.width:g} um wide")
+    return Passive(name, model, nodes, width, length, mult)
+
+
+def read_sizing(path):
+    """The transistors and passives of a folded-cascode sizing file, checked against the model"""
+    where = f"sizing file {path}"
+    data = read_toml(path, "sizing file")
+
+    # Topology
+    design = data.get("design")
+    if not isinstance(design, dict) or "topology" not in design:
+        raise NetlistError(f"{where}: [design] lacks topology")
+    if design["topology"] != TOPOLOGY:
+        raise NetlistError(f"{where} sizes a {design['topology']!r} op-amp; padim netlist writes only "
+                           f"the {TOPOLOGY} core")
+
+    # Transistors, each once and wired as the model wires it
+    transistors = [read_transistor(entry, index, where)
+                   for index, entry in enumerate(tables(data, "device", where))]
+    expected = {row[0]: row for row in folded_cascode.DEVICES}
+    seen = set()
+    for device in transistors:
+        if device.name not in expected:
+            raise NetlistError(f"{where}: the {TOPOLOGY} core has no device {device.name}")
+        if device.name in seen:
+            raise NetlistError(f"{where}: device {device.name} stands twice")
+        seen.add(device.name)
+        name, group, kind, *terminals = expected[device.name]
+        found = (device.group, device.model, device.drain, device.gate, device.source, device.bulk)
+        wanted = (group, kit.DEVICES[kind].model, *terminals)
+        if found != wanted:
+            raise NetlistError(f"{where}: device {name} is group {found[0]}, {found[1]}, drain gate source "
+                               f"bulk {' '.join(found[2:])}; the {TOPOLOGY} core has group {wanted[0]}, "
+                               f"{wanted[1]}, {' '.join(wanted[2:])}")
+    missing = [name for name in expected if name not in seen]
+    if missing:
+        raise NetlistError(f"{where} has no device {', '.join(missing)}")
+
+    # Every device of a group is drawn at the group's sizes
+    first = {}
+    for device in transistors:
+        other = first.setdefault(device.group, device)
+        if not same_sizes(device.sizes, other.sizes):
+            raise NetlistError(f"{where}: {device.name} is {describe(device.sizes)}, but {other.name} of "
+                               f"group {device.group} is {describe(other.sizes)}")
+
+    # Passives, each once and connected as the model connects it
+    passives = [read_passive(entry, index, where) for index, entry in enumerate(tables(data, "passive", where))]
+    names = [passive.name for passive in passives]
+    if sorted(names) != sorted(PASSIVES):
+        raise NetlistError(f"{where} has the passives {', '.join(names)}; the {TOPOLOGY} core has "
+                           f"{', '.join(PASSIVES)}, once each")
+    for passive in passives:
+        kind, nodes = PASSIVES[passive.name]
+        if PASSIVE_MODELS[passive.model].kind != kind or passive.nodes != nodes:
+            raise NetlistError(f"{where}: passive {passive.name} is a {PASSIVE_MODELS[passive.model].kind} "
+                               f"on {' '.join(passive.nodes)}; the {TOPOLOGY} core has a {kind} on "
+                               f"{' '.join(nodes)}")
+    return transistors, passives
+
+
+def same_sizes(one, other):
+    return one[0] == other[0] and one[3] == other[3] and all(
+        abs(a - b) <= SAME_UM for a, b in zip(one[1:3], other[1:3]))
+
+
+def describe(sizes):
+    model, finger_w, length, fingers = sizes
+    return f"{model} {finger_w:g} um / {length:g} um x {fingers}"
+
+
+def check_pair(transistors, sizing_path, cells_path):
+    """Refuse a pair that differs from the drawn cell that stands for it"""
+    where = f"cell sizes {cells_path}"
+    cell = read_toml(cells_path, "cell sizes").get(PAIR_CELL)
+    if not isinstance(cell, dict):
+        raise NetlistError(f"{where} has no [{PAIR_CELL}]")
+    lacking(cell, CELL_KEYS, f"{where}, [{PAIR_CELL}]")
+    drawn = (word(cell["device"], where, "device"), positive(cell["finger_w"], where, "finger_w"),
+             positive(cell["l"], where, "l"), whole(cell["fingers"], where, "fingers"))
+    pair = [device for device in transistors if device.group == PAIR_GROUP]
+    for device in pair:
+        if not same_sizes(device.sizes, drawn):
+            raise NetlistError(f"sizing file {sizing_path}: pair device {device.name} is {describe(device.sizes)}, "
+                               f"but the {PAIR_CELL} cell that stands for the pair is drawn at {describe(drawn)} "
+                               f"in {cells_path}")
+
+
+# Writing
+def number(value):
+    """A value in its shortest form that reads back exactly"""
+    short = f"{value:g}"
+    return short if float(short) == value else repr(float(value))
+
+
+def netlist_lines(transistors, passives, command, sizing_path):
+    devices = {device.name: device for device in transistors}
+    first, second = (devices[name] for name in PAIR_DEVICES)
+    lines = ["* Core op-amp as sized",
+             f"* Generated by `{command}` from {sizing_path}; do not edit.",
+             f"* The input pair is the {PAIR_CELL} cell of netlist/{PAIR_CELL}.spice, which a bench includes",
+             "* together with the kit's models.",
+             "",
+             f".subckt {SUBCIRCUIT} {' '.join(folded_cascode.PORTS)}"]
+    for device in transistors:
+        if device.name == PAIR_DEVICES[0]:
+            lines.append(f"xpair {first.drain} {second.drain} {first.gate} {second.gate} {first.source} "
+                         f"{first.bulk} {PAIR_CELL}")
+        elif device.group != PAIR_GROUP:
+            lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
+                         f"{device.model} W={number(device.finger_w)} L={number(device.length)} nf=1 "
+                         f"mult={device.fingers} m={device.fingers}")
+    for passive in passives:
+        width = f" W={number(passive.width)}" if PASSIVE_MODELS[passive.model].width is None else ""
+        lines.append(f"X{passive.name} {' '.join(passive.nodes)} {passive.model}{width} "
+                     f"L={number(passive.length)} mult={passive.mult} m={passive.mult}")
+    lines.append(".ends")
+    return lines
+
+
+def sizes_lines(transistors, passives, command, sizing_path):
+    lines = ["# Core op-amp cell sizes",
+             f"# Generated by `{command}` from {sizing_path}; do not edit.",
+             "# One section a group of transistors, whose devices are each drawn at its sizes, and one a",
+             "# passive. Lengths and widths are in um, and fingers are per device."]
+    groups = {}
+    for device in transistors:
+        groups.setdefault(device.group, []).append(device)
+    for group, devices in groups.items():
+        model, finger_w, length, fingers = devices[0].sizes
+        lines += ["", f"[{group}]"]
+        if group == PAIR_GROUP:
+            lines.append(f"# Drawn as the {PAIR_CELL} cell")
+        lines += [f'devices = "{" ".join(device.name for device in devices)}"', f'device = "{model}"',
+                  f"finger_w = {number(finger_w)}", f"l = {number(length)}", f"fingers = {fingers}"]
+    for passive in passives:
+        lines += ["", f"[{passive.name.lower()}]", f'model = "{passive.model}"', f"w = {number(passive.width)}",
+                  f"l = {number(passive.length)}", f"mult = {passive.mult}"]
+    return lines
+
+
+def write(sizing_path, netlist_path=NETLIST, sizes_path=CELL_SIZES, cells_path=DRAWN_CELLS):
+    """Write the sized core as a subcircuit of kit devices and the sizes of its cells
+
+    Nothing is written unless the sizing passes every check. Both files name the command that
+    reproduces them, so a rebuild into another folder equals the committed files.
+    """
+    transistors, passives = read_sizing(sizing_path)
+    check_pair(transistors, sizing_path, cells_path)
+    command = f"padim netlist {sizing_path}"
+
+    written = []
+    for path, lines in ((netlist_path, netlist_lines(transistors, passives, command, sizing_path)),
+                        (sizes_path, sizes_lines(transistors, passives, command, sizing_path))):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+        written.append(path)
+    return written

@@ -101,8 +101,8 @@ The Makefile sets up the Python packages in `build/venv` first (`make setup`) an
 
 | Target | Tables |
 |---|---|
-| `make tables` | the whole set, 90 tables |
-| `make tables-ci` | 12 tables, both devices at 5 um at `tt27`, `ss-40`, `ff125`, `sf-40` and `fs-40`, and at 1 um at `tt27` |
+| `make tables` | the whole set, 90 tables, and the passives file |
+| `make tables-ci` | 28 tables, both devices at 1 and 5 um at the seven sizing corners (`tt27`, `ss-40`, `ss125`, `ff-40`, `ff125`, `sf-40`, `fs-40`), and the passives file |
 
 Each call builds its tables again, even if they exist. `make test` runs `make tables-ci` before the
 tests and passes the folder to them as `PADIM_TABLES`.
@@ -181,6 +181,75 @@ Note the following when you read values near the edges of the grid.
   nf = 4 misses the 5 um tables by 15 % (nfet gds) to 20 % (pfet gds), because ngspice in its
   default mode bins it by its whole W (`tests/test_tables.py`, the three tests marked xfail). This
   stands open in `signoff/pending` as `padim:tables:nf_devices`.
+
+## Passives at each corner
+
+The core's compensation is a MiM capacitor Cc (`sky130_fd_pr__cap_mim_m3_1`) and a nulling
+resistor Rz (`sky130_fd_pr__res_high_po_0p69`). The kit's process sections (ss, ff and so on) hold
+resistors and capacitors at nominal, while the locked corners of `signoff/chopper_ia.limits.toml`
+put ss with res and cap high and ff with both low. `padim.kit.corner_section` returns the model
+lines of a process section with its own resistor and capacitor sections, for example
+`corner_section("ss", res="high", cap="high")`. It swaps the section's nominal
+`parameters_res_nom.spice`, `parameters_cap_nom.spice` and `rescap/res_typical__cap_typical*.spice`
+includes for those of the sections asked for, and with `mismatch=True` it starts from the `_mm`
+section. It refuses a section name other than `nom`, `high` and `low`, a process section without
+the nominal includes and a missing file. At tt with res and cap high (or low) its lines equal the
+kit's own `hh` and `ll` sections, and a run of both devices prints the same digits as `.lib hh`.
+
+`padim passives` makes one ngspice run at every locked corner and writes the coefficients of both
+devices to `build/tables/passives.toml`. `make tables-ci` builds the file after the tables, and
+`make passives` builds it alone, in about 1 s.
+
+    build/venv/bin/padim passives --limits signoff/chopper_ia.limits.toml --out build/tables/passives.toml
+
+| Device | Sizes run | Measurement | Form |
+|---|---|---|---|
+| `sky130_fd_pr__res_high_po_0p69` | L = 10 um and 80 um | DC current with 1 mV across at a 0.6 V common mode, body on 0 | R(L) = `res_r0` + `res_r1` L |
+| `sky130_fd_pr__cap_mim_m3_1` | squares of 10 um and 30 um | imaginary part of the admittance at 1 MHz | sqrt(C / fF) = `mim_p` + `mim_q` s |
+
+Both forms are those of the kit's models, so the two sizes give the two coefficients exactly. The
+file also holds the measured values of each corner. In Python you read a drawn device's value at a
+corner:
+
+```python
+from padim import passives
+
+values = passives.load("build/tables/passives.toml")
+passives.capacitance(values, "ss_hot", 30, 30, mult=5)   # F, five 30 um x 30 um plates
+passives.resistance(values, "ff_cold", 70.5)             # Ohm, one unit of L = 70.5 um
+```
+
+These gave 10.200 pF and 28.40 kOhm. A plate with w unequal to l takes the kit's form
+C = ca (w + dw)(l + dw), with ca = `mim_q`^2 and dw = `mim_p` / `mim_q`. `load` refuses a missing
+or garbled file, a missing corner and a missing or non-numeric key.
+
+Note that ngspice 45 drops `m` on an instance of `sky130_fd_pr__res_high_po_0p69` when no instance
+of `sky130_fd_pr__res_high_po` itself in the deck carries `m`, so that `mult=2 m=2` simulates one
+unit. Write parallel resistor units as instances of their own, as `netlist/feedback_array.spice`
+does. `m` on the MiM capacitor is applied.
+
+The ratios below are against tt at 27 C, from `make passives` on 2026-12-20. At tt a unit of
+L = 10 um measured 5.2355 kOhm, one of 80 um 38.2038 kOhm, and squares of 10 um and 30 um
+0.20605 pF and 1.81805 pF.
+
+| Corner | Process, temperature | res, cap | R, 10 um | R, 80 um | C, 10 um | C, 30 um |
+|---|---|---|---|---|---|---|
+| `ss_cold` | ss, -40 C | high, high | 1.0903 | 1.0889 | 1.1360 | 1.1220 |
+| `ss_hot` | ss, 125 C | high, high | 1.1833 | 1.1886 | 1.1360 | 1.1220 |
+| `ff_cold` | ff, -40 C | low, low | 0.8450 | 0.8419 | 0.8734 | 0.8844 |
+| `ff_hot` | ff, 125 C | low, low | 0.9168 | 0.9190 | 0.8734 | 0.8844 |
+| `sf_cold` | sf, -40 C | nom, nom | 0.9737 | 0.9718 | 1.0000 | 1.0000 |
+| `fs_cold` | fs, -40 C | nom, nom | 0.9737 | 0.9718 | 1.0000 | 1.0000 |
+
+The MiM model has no temperature coefficient, so its ratio depends on the cap section alone. The
+ratio lies further from 1 for a small plate, where the edge term dw weighs more. The resistor's
+body follows temperature and its heads do not. The ss and ff sections also shift the poly width
+(`sw_polycd`, +5.5 nm at ss and -5.5 nm at ff), which widens the 0.69 um body by 0.011 um at ss and
+narrows it by as much at ff. The resistor's ratios at ss_hot and ff_cold therefore lie about 1.6 %
+nearer to 1 than those of tt devices with the same res section and temperature (1.2075 and 0.8285
+at L = 80 um). `tests/test_passives.py` compares a third size at ss_hot (a 20 um x 45 um plate with
+mult = 2, a unit of 105 um and two parallel units of 33 um) with a direct ngspice run, and every
+value agrees within 0.0001 %.
 
 ## Performance
 
