@@ -399,3 +399,41 @@ Its findings are entered here as the parts that they guard are built.
        against the fitted model within 10 % (the pfet at 5 uA/um measures 4.60 mV against 5.08 mV
        from the fit and 6.89 mV from the card alone), and the input pair's 200-sample offset
        against the fit within 10 %
+
+Second simulation of the searched core
+--------------------------------------
+
+A second simulation of the searched core, made for the release 2 review and written apart from
+``padim verify`` (Middlebrook's double injection), found the case below.
+
+.. list-table:: Finding of the second simulation
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - At ff -40 C with 0.5 pF the loop gain stays near one from 2 to 5 MHz and the gain margin is
+       4.7 dB (5.4 dB at sf -40 C, 7.7 dB at tt), with the nulling zero at the crossover; 1.2 times
+       Rz took the phase margin from 67 to 19 degrees. The sizing also held Cc and Rz at their
+       drawn values, while ``res_high_po`` and the MiM capacitor move with the corner's resistor
+       and capacitor sections and with temperature.
+     - serious
+     - Both op-amp models and ``padim verify`` give the gain margin at every corner and load, and
+       ``specs/core.toml`` and ``specs/classab.toml`` hold it to at least 10 dB. ``padim passives``
+       measures the MiM capacitor and ``res_high_po_0p69`` at every locked corner, the core's model
+       takes Cc and Rz as drawn devices at their corner's values, the sizing writes them as kit
+       devices, and ``padim verify`` simulates them with each corner's resistor and capacitor
+       sections. Rz is a search variable. The class-AB op-amp's model still holds ideal passives
+       and its committed sizing is not re-sized (``padim:passives:classab``).
+     - ``tests/test_smallsignal.py`` and ``tests/test_verify.py``: three equal poles with the
+       gain margin 0.1 dB each side of the row by hand, a loop whose phase never crosses -180
+       degrees, which is refused in the model and no pass in ``padim verify``;
+       ``tests/test_passives.py``: a third size of each passive at ss_hot against a direct run;
+       ``padim verify sizing/core.toml``: the gain margin met in ngspice at every corner and load
+       (10.58 dB at ss_cold with 0.5 pF, the least), 0.3 to 1.6 dB above the model; the model's
+       9.04 dB there is listed (``padim:size:core:gain_margin_db_0p5p:ss_cold``); the class-AB
+       op-amp's nine misses of the row are listed (``padim:verify:classab:gain_margin_db_*``)

@@ -118,7 +118,7 @@ class Problem:
                     if len(values) != self.widths[row_index]:
                         raise SearchError(f"{row.figure} gives {len(values)} values, not {self.widths[row_index]}")
                     margins[self.offsets[row_index]:self.offsets[row_index + 1], column] = [
-                        relative_margin(row, value) for value in values]
+                        relative_margin(row, value) - self.spec.search["guard"] for value in values]
                 if keep:
                     self.guesses[corner] = result.nodes
             sizing = results[self.spec.sizing_corner]

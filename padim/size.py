@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from padim import kit, mismatch
+from padim import kit, mismatch, passives
 from padim import spec as specs
 from padim.table import TableCache
 from padim.topology import topology
@@ -140,6 +140,12 @@ def write_sizing(path, model, spec, design, results, command, outcome=None):
                   f'drain = "{drain}"', f'gate = "{gate}"', f'source = "{source}"', f'bulk = "{bulk}"',
                   f"finger_w = {sizes.finger_w:g}", f"l = {sizes.length:g}", f"fingers = {sizes.fingers}",
                   f"mult = {sizes.fingers}"]
+    if getattr(design, "cc_mult", 0):
+        lines += ["", "[[passive]]", 'name = "CC"', f'model = "{passives.MIM}"', 'nodes = ["CZ", "OUT"]',
+                  f"w = {design.cc_plate:g}", f"l = {design.cc_plate:g}", f"mult = {design.cc_mult}",
+                  f"value = {fmt(design.cc)}"]
+        lines += ["", "[[passive]]", 'name = "RZ"', f'model = "{passives.RESISTOR}"', 'nodes = ["B", "CZ", "VSS"]',
+                  "w = 0.69", f"l = {design.rz_length:g}", "mult = 1", f"value = {fmt(design.rz)}"]
     for corner, result in results.items():
         lines += ["", "[[prediction]]", f'corner = "{corner}"']
         if result.failure:
@@ -191,7 +197,25 @@ def read_sizing(path, model):
             raise SizingError(f"sizing file {path}: {name} differs from the rest of group {group}")
         sizes[group] = found
     currents = {key: float(value) for key, value in design.items() if key.startswith("i") and key != "spec"}
-    return model.Design(sizes, float(design["cc"]), float(design["rz"]), currents), design["spec"]
+    result = model.Design(sizes, float(design["cc"]), float(design["rz"]), currents)
+
+    # Cc and Rz as drawn, where the sizing holds them
+    drawn = {entry.get("name"): entry for entry in data.get("passive", [])}
+    if drawn:
+        expected = {"CC": passives.MIM, "RZ": passives.RESISTOR}
+        for name, device in expected.items():
+            entry = drawn.get(name)
+            if entry is None or entry.get("model") != device:
+                raise SizingError(f"sizing file {path}: [[passive]] {name} must be a {device}")
+            lacking = [key for key in ("w", "l", "mult") if isinstance(entry.get(key), bool)
+                       or not isinstance(entry.get(key), (int, float)) or not entry.get(key) > 0]
+            if lacking:
+                raise SizingError(f"sizing file {path}: passive {name} has no positive number for {', '.join(lacking)}")
+        if drawn["CC"]["w"] != drawn["CC"]["l"] or drawn["RZ"]["mult"] != 1 or not isinstance(drawn["CC"]["mult"], int):
+            raise SizingError(f"sizing file {path}: Cc must be square plates, a whole number of them, and Rz one unit")
+        result.cc_plate, result.cc_mult = float(drawn["CC"]["w"]), int(drawn["CC"]["mult"])
+        result.rz_length = float(drawn["RZ"]["l"])
+    return result, design["spec"]
 
 
 def gate_area(model, design):
@@ -206,8 +230,10 @@ def overview(model, spec, design, results):
                   if not result.failure and figure in result.figures]
         return pick(values) if values else float("nan")
     margins = [figure for figure in model.figure_names(spec) if figure.startswith("pm_deg_")]
+    gain_margins = [figure for figure in model.figure_names(spec) if figure.startswith("gain_margin_db_")]
     return {"supply_ua": worst("supply_ua", max),
             "pm_deg": min(worst(figure, min) for figure in margins),
+            "gain_margin_db": min(worst(figure, min) for figure in gain_margins),
             "dc_gain_db": worst("dc_gain_db", min),
             "offset_mv": worst("offset_mv", max),
             **({"noise_nv": worst("noise_nv", max)} if "noise_nv" in model.figure_names(spec) else {}),
@@ -217,6 +243,7 @@ def overview(model, spec, design, results):
 def comparison(named):
     """A table of overviews side by side"""
     labels = {"supply_ua": "supply current, most (uA)", "pm_deg": "phase margin, least (deg)",
+              "gain_margin_db": "gain margin, least (dB)",
               "dc_gain_db": "DC gain, least (dB)", "offset_mv": "offset sigma, most (mV)",
               "noise_nv": "thermal noise, most (nV/rtHz)", "gate_area_um2": "gate area (um2)"}
     names = list(named)
@@ -336,7 +363,7 @@ def size(spec_path, out, tables_folder, command, log=print, workers=None):
     judgements = judge(spec, results, model)
 
     log("")
-    log("whole fingers, L on the 5 nm grid, Cc to 0.01 pF")
+    log("whole fingers, L on the 5 nm grid, Cc and Rz on the 0.01 um grid")
     for line in device_table(model, design, results[spec.sizing_corner]) if not results[spec.sizing_corner].failure \
             else []:
         log(line)

@@ -133,3 +133,33 @@ def crossover(gain, low=1.0, high=1e10, points_a_decade=20):
     value = gain(np.array([frequency]))[0]
     phase = phases[index - 1] + (np.angle(value) - phases[index - 1] + math.pi) % (2 * math.pi) - math.pi
     return frequency, 180.0 + math.degrees(phase)
+
+
+def gain_margin(gain, low=1.0, high=1e10, points_a_decade=20):
+    """Phase crossover frequency and gain margin in dB of a loop gain given as a function
+
+    The phase is unwrapped from the lowest frequency, and the margin is read where it first falls
+    through -180 degrees. A loop whose phase never gets there within the range has no margin to
+    read, and is refused rather than passed.
+    """
+    grid = np.logspace(math.log10(low), math.log10(high),
+                       int(points_a_decade * math.log10(high / low)) + 1)
+    values = gain(grid)
+    if not np.all(np.isfinite(values)):
+        raise NetworkError("the loop gain is not finite over the frequency grid")
+    if values[0].real <= 0 or abs(values[0].imag) > abs(values[0].real):
+        raise NetworkError(f"the loop gain at {low:g} Hz is {values[0]:.3g}, not a negative feedback loop")
+    phases = np.unwrap(np.angle(values))
+    past = np.nonzero(phases <= -math.pi)[0]
+    if not len(past):
+        raise NetworkError(f"the phase of the loop gain never crosses -180 degrees between {low:g} and {high:g} Hz "
+                           f"(it ends at {math.degrees(phases[-1]):.2f} degrees), so it has no gain margin to read")
+    index = int(past[0])
+
+    # Find the crossing between the grid points around it, with the phase unwrapped from the point below
+    def phase(exponent):
+        value = gain(np.array([10 ** exponent]))[0]
+        return phases[index - 1] + (np.angle(value) - phases[index - 1] + math.pi) % (2 * math.pi) - math.pi + math.pi
+
+    frequency = 10 ** brentq(phase, math.log10(grid[index - 1]), math.log10(grid[index]), xtol=1e-13, rtol=1e-13)
+    return frequency, -20 * math.log10(abs(gain(np.array([frequency]))[0]))

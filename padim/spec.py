@@ -15,9 +15,14 @@ DESIGN_KEYS = {"topology", "name", "supply", "common_mode", "ibias", "rload", "c
                "sizing_corner", "corners", "pelgrom", "kit"}
 ROW_KEYS = {"figure", "min", "max", "unit", "about"}
 
-# The search's iteration limit (0 keeps the first cut) and the weight of a row's shortfall against
-# the supply current, both relative to their start values
-SEARCH_DEFAULTS = {"iterations": 60, "penalty": 10.0, "reach": 2.0}
+# Keys of [design] that a spec may leave out, with their values then
+OPTIONAL_DESIGN = {"fold_draw": 0.0}
+
+# The search's iteration limit (0 keeps the first cut), the weight of a row's shortfall against
+# the supply current, both relative to their start values, the factor that bounds each variable
+# around its first-cut value, and a guard band that the search keeps inside every row's limit, as a
+# share of the limit, so that rounding to whole fingers can take some of it
+SEARCH_DEFAULTS = {"iterations": 60, "penalty": 10.0, "reach": 2.0, "guard": 0.0}
 
 
 class SpecError(ValueError):
@@ -91,6 +96,7 @@ class Spec:
     start: dict = field(default_factory=dict)
     search: dict = field(default_factory=dict)
     floors: list = field(default_factory=list)
+    fold_draw: float = 0.0       # A drawn from each folding node, such as a correction pair's
 
     def table_corner(self, corner):
         return CORNERS[corner]
@@ -121,7 +127,7 @@ def load(path):
     design = data.get("design")
     if not isinstance(design, dict):
         raise SpecError(f"{path} has no [design] table")
-    unknown = set(design) - DESIGN_KEYS
+    unknown = set(design) - DESIGN_KEYS - set(OPTIONAL_DESIGN)
     missing = DESIGN_KEYS - set(design)
     if unknown or missing:
         raise SpecError(f"{path}: [design] " + "; ".join(
@@ -190,8 +196,15 @@ def load(path):
         raise SpecError(f"{path}: [search] iterations must be a whole number of at least 0, "
                         f"not {search['iterations']!r}")
     number(path, "[search] ", "penalty", search["penalty"])
+    guard = number(path, "[search] ", "guard", search["guard"], positive=False)
+    if not 0 <= guard < 0.5:
+        raise SpecError(f"{path}: [search] guard must lie from 0 to below 0.5, not {guard!r}")
     if number(path, "[search] ", "reach", search["reach"]) <= 1:
         raise SpecError(f"{path}: [search] reach must exceed 1, not {search['reach']!r}")
+    fold_draw = number(path, "[design] ", "fold_draw", design.get("fold_draw", OPTIONAL_DESIGN["fold_draw"]),
+                       positive=False)
+    if fold_draw < 0:
+        raise SpecError(f"{path}: [design] fold_draw must not be negative, not {fold_draw!r}")
     floors = data.get("floors", [])
     if not isinstance(floors, list) or not all(isinstance(entry, dict) for entry in floors):
         raise SpecError(f"{path}: [[floors]] must be tables")
@@ -199,4 +212,5 @@ def load(path):
                 number(path, "[design] ", "ibias", design["ibias"]),
                 number(path, "[design] ", "rload", design["rload"]), loads,
                 number(path, "[design] ", "fchop", design["fchop"]), design["sizing_corner"],
-                list(corners), Path(design["pelgrom"]), str(design["kit"]), rows, start, search, floors)
+                list(corners), Path(design["pelgrom"]), str(design["kit"]), rows, start, search, floors,
+                fold_draw)

@@ -334,6 +334,14 @@ class TableCache:
     def __init__(self, folder):
         self.folder = Path(folder)
         self.tables = {}
+        self.measured = None
+
+    def passives(self):
+        """The passive devices at every sign-off corner, which `padim passives` keeps beside the tables"""
+        if self.measured is None:
+            from padim import passives
+            self.measured = passives.load(self.folder / "passives.toml")
+        return self.measured
 
     def get(self, device, corner, finger_w):
         key = (kit.device(device).name, kit.corner(corner).name, kit.finger_width(finger_w))

@@ -1,6 +1,7 @@
 """ngspice runs of a sized op-amp against its prediction"""
 
 import cmath
+import dataclasses
 import hashlib
 import json
 import math
@@ -78,8 +79,12 @@ def key_prefix(spec):
 
 
 # Netlist
-def subcircuit(model, design, name="core", shifts=None):
-    """The sized op-amp as a subcircuit; a shift puts a DC source in series with a device's gate"""
+def subcircuit(model, design, name="core", shifts=None, spec=None):
+    """The sized op-amp as a subcircuit; a shift puts a DC source in series with a device's gate
+
+    With a spec, the topology's bench sources go inside too, such as the current that a correction
+    pair draws from the folding nodes.
+    """
     shifts = shifts or {}
     lines = [f".subckt {name} {' '.join(model.PORTS)}"]
     for device, group, kind, drain, gate, source, bulk in model.DEVICES:
@@ -89,7 +94,10 @@ def subcircuit(model, design, name="core", shifts=None):
             gate = f"{gate}_{device.lower()}"
         lines.append(f"x{device.lower()} {drain} {gate} {source} {bulk} {kit.device(kind).model} "
                      f"w={sizes.finger_w:g} l={sizes.length:g} nf=1 mult={sizes.fingers} m={sizes.fingers}")
-    lines += [*model.passives(design), ".ends", ""]
+    lines += model.passives(design)
+    if spec is not None and hasattr(model, "bench_sources"):
+        lines += model.bench_sources(spec)
+    lines += [".ends", ""]
     return "\n".join(lines)
 
 
@@ -99,13 +107,14 @@ def parameter(instance, device, name, model, quantity):
     return f"@m.{instance}.x{device.lower()}.m{kit.device(kind).model}[{quantity}]"
 
 
-def corner_deck(model, spec, corner, kit_name="sky130A"):
-    """op, the open loop broken at DC with each load capacitance, and .noise at one corner"""
+def corner_deck(model, spec, corner, kit_name="sky130A", res="nom", cap="nom"):
+    """op, the open loop broken at DC with each load capacitance, and .noise at one corner, with the
+    corner's resistor and capacitor sections"""
     table_corner = kit.corner(spec.table_corner(corner))
     loads = spec.cload
     netlist, control = bench_lines(model, spec)
     lines = [f"{spec.name} verify at {corner}",
-             *kit.model_section(table_corner.process, kit_name),
+             *kit.corner_section(table_corner.process, res, cap, kit=kit_name),
              f".temp {table_corner.temp}",
              ".include core.spice",
              f"vdd vdd 0 {spec.supply:g}",
@@ -199,10 +208,10 @@ def shift_deck(model, spec, kit_name="sky130A"):
     return "\n".join(lines)
 
 
-def shift_subcircuits(model, design):
-    text = subcircuit(model, design, "core_plain")
+def shift_subcircuits(model, design, spec=None):
+    text = subcircuit(model, design, "core_plain", spec=spec)
     for group, device in model.GROUP_DEVICES.items():
-        text += subcircuit(model, design, f"core_{group}", {device: SHIFT})
+        text += subcircuit(model, design, f"core_{group}", {device: SHIFT}, spec=spec)
     return text
 
 
@@ -283,10 +292,12 @@ def read_trace(path, names):
 
 # Measurements
 def loop_figures(frequency, loop):
-    """DC gain, gain-bandwidth product, unity-gain frequency and phase margin of a loop gain
+    """DC gain, gain-bandwidth product, unity-gain frequency, phase margin and gain margin of a loop gain
 
     The loop gain is given as complex values over rising frequency. The phase is unwrapped from the
-    lowest frequency, and the margin is read at the first fall through unity.
+    lowest frequency, the phase margin is read at the first fall through unity, and the gain margin
+    where the phase first falls through -180 degrees. A phase that never gets there within the run
+    leaves the gain margin None, with the reason in gain_margin_note, so that it is never a pass.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -311,7 +322,22 @@ def loop_figures(frequency, loop):
     margin = 180.0 + phase[index] + fraction * (phase[index + 1] - phase[index])
     probe = min(GBW_PROBE, unity / 10)
     product = float(np.interp(np.log10(probe), np.log10(frequency), magnitude)) * probe
-    return {"dc_gain": float(magnitude[0]), "gbw_hz": product, "unity_hz": float(unity), "pm_deg": float(margin)}
+    figures = {"dc_gain": float(magnitude[0]), "gbw_hz": product, "unity_hz": float(unity), "pm_deg": float(margin),
+               "gain_margin_db": None, "phase_crossover_hz": None, "gain_margin_note": ""}
+
+    # Gain margin at the first fall of the phase through -180 degrees
+    past = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
+    if len(past) == 0:
+        figures["gain_margin_note"] = (f"the phase never crosses -180 degrees between {frequency[0]:g} and "
+                                       f"{frequency[-1]:g} Hz (it ends at {phase[-1]:.1f} degrees)")
+        return figures
+    index = int(past[0])
+    fraction = (-180 - phase[index]) / (phase[index + 1] - phase[index])
+    low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
+    decibels = 20 * np.log10(magnitude)
+    figures["phase_crossover_hz"] = float(10 ** (low + fraction * (high - low)))
+    figures["gain_margin_db"] = float(-(decibels[index] + fraction * (decibels[index + 1] - decibels[index])))
+    return figures
 
 
 def noise_at(frequency, spectrum, at):
@@ -366,6 +392,9 @@ def simulated_corner(model, spec, run):
         key = model.load_key(load)
         figures[f"pm_deg_{key}"] = measured["pm_deg"]
         figures[f"unity_mhz_{key}"] = measured["unity_hz"] / 1e6
+        figures[f"gain_margin_db_{key}"] = measured["gain_margin_db"]
+        if measured["gain_margin_note"]:
+            figures.setdefault("notes", []).append(f"{run.name}, {key}: {measured['gain_margin_note']}")
         if index == 0:
             figures["dc_gain"] = measured["dc_gain"]
             figures["gbw_mhz"] = measured["gbw_hz"] / 1e6
@@ -413,7 +442,8 @@ def compare(model, spec, predictions, simulated, offset):
         for load in spec.cload:
             key = model.load_key(load)
             compared += [(f"pm_deg_{key}", f"pm_deg_{key}", None, "deg"),
-                         (f"unity_mhz_{key}", f"unity_mhz_{key}", None, "MHz")]
+                         (f"unity_mhz_{key}", f"unity_mhz_{key}", None, "MHz"),
+                         (f"gain_margin_db_{key}", f"gain_margin_db_{key}", None, "dB")]
         for figure, predicted_name, convert, unit in compared:
             predicted = None if result.failure else result.figures.get(predicted_name)
             if predicted is not None and convert:
@@ -490,15 +520,18 @@ def verify(sizing_path, tables_folder, work_dir, workers=1, kit_name="sky130A", 
 
     # Runs, one folder each
     work = Path(work_dir).resolve()
-    core = subcircuit(model, design)
-    runs = [Run(f"corner_{corner}", work / f"corner_{corner}", corner_deck(model, spec, corner, kit_name), core)
+    core = subcircuit(model, design, spec=spec)
+    measured = tables.passives()
+    runs = [Run(f"corner_{corner}", work / f"corner_{corner}",
+                corner_deck(model, spec, corner, kit_name, measured.values(corner).corner.res,
+                            measured.values(corner).corner.cap), core)
             for corner in spec.corners]
     for first in range(0, samples, SAMPLES_A_DECK):
         count = min(SAMPLES_A_DECK, samples - first)
         seed = SEED + first // SAMPLES_A_DECK
         runs.append(Run(f"samples_{first}", work / f"samples_{first}", sample_deck(spec, first, count, seed, kit_name),
                         core))
-    runs.append(Run("terms", work / "terms", shift_deck(model, spec, kit_name), shift_subcircuits(model, design),
+    runs.append(Run("terms", work / "terms", shift_deck(model, spec, kit_name), shift_subcircuits(model, design, spec),
                     "shifts.spice"))
     log(f"padim verify: {len(runs)} ngspice runs on {workers} workers in {work}")
 
@@ -564,7 +597,11 @@ class Report:
         checks = []
         for corner in self.spec.corners:
             sim = self.simulated[corner]
-            for figure, hand, simulated in self.model.hand_checks(self.spec, self.design, sim["op"], sim):
+            design = self.design
+            figures = self.predictions[corner].figures
+            if "cc_pf" in figures:
+                design = dataclasses.replace(design, cc=figures["cc_pf"] * 1e-12, rz=figures["rz_kohm"] * 1e3)
+            for figure, hand, simulated in self.model.hand_checks(self.spec, design, sim["op"], sim):
                 checks.append((figure, corner, hand, simulated))
         return checks
 
@@ -573,6 +610,8 @@ class Report:
 def printout(report):
     lines = ["", "comparison (predicted from the sizes with the current code and tables)"]
     lines += table(report.lines)
+    notes = [note for corner in report.spec.corners for note in report.simulated[corner].get("notes", [])]
+    lines += [f"  note: {note}" for note in notes]
     lines += ["", "offset terms alone, 1 mV at one gate of each group without mismatch"]
     for group, device, predicted, simulated, ratio, within in report.group_lines():
         shown = f"{predicted:.4f}" if predicted is not None else "none"
@@ -632,6 +671,8 @@ def write_report(report, path, sizing_path):
         limit = "" if line.spec_row is None else line.spec_row.limit
         out.append(f"| {line.figure} ({line.unit}) | {line.corner} | {predicted} | {simulated} | {ratio} | "
                    f"{'yes' if line.within else 'no'} | {limit} | {spec} |")
+    notes = [note for corner in report.spec.corners for note in report.simulated[corner].get("notes", [])]
+    out += [""] + [f"Note: {note}." for note in notes] if notes else []
     out += ["", "| Group | Device | gm/gm1 predicted | Offset moved by 1 mV at its gate | Ratio |", "|---|---|---|---|---|"]
     for group, device, predicted, simulated, ratio, within in report.group_lines():
         shown = f"{predicted:.4f}" if predicted is not None else "none"

@@ -34,8 +34,10 @@ def small_spec(folder, iterations=3, replace=()):
         assert text.count(old) == 1, old
         text = text.replace(old, new)
     text = text.replace('pelgrom = "sizing/pelgrom.toml"', f'pelgrom = "{ROOT / "sizing" / "pelgrom.toml"}"')
+    assert text.count("\n[search]\n") == 1
+    text = text.replace("\n[search]\n", f"\n[search]\niterations = {iterations}\n")
     path = folder / "core.toml"
-    path.write_text(text + f"\n[search]\niterations = {iterations}\n")
+    path.write_text(text)
     return path
 
 
@@ -54,8 +56,9 @@ def test_model_bin(device, length, expected):
 
 
 def test_budgeted_pair_within_every_corners_density(tables):
-    """The pair at 3 uA reaches a gm/ID at tt that the hot corners never reach, yet its current
-    density lies inside every corner's range, so a density bound keeps it where a gm/ID bound would not"""
+    """The pair at its first cut's 3 uA reaches a gm/ID at tt that the hot corners never reach, yet its
+    current density lies inside every corner's range, so a density bound keeps it where a gm/ID bound
+    would not"""
     sizes = model.Sizes(5.0, 1.0, 48)
     corners = list(specs.CORNERS.values())
     low, high = model.density_range(tables, NFET, sizes, corners, [sizes.length])
@@ -71,10 +74,13 @@ def test_budgeted_pair_within_every_corners_density(tables):
     assert low < budget < high
     assert all(at_budget > value for value in hottest.values())
 
-    # The committed sizing holds the pair as drawn at its budget
+    # The committed sizing holds the pair as drawn, at a searched current whose density every corner reaches
     design, _ = size.read_sizing(SIZING, model)
+    searched = design.currents["i_pair"]
+    print(f"  committed pair current {searched * 1e6:.4g} uA, {searched / sizes.width * 1e6:.4g} uA/um")
     assert design.sizes["pair"] == sizes
-    assert design.currents["i_pair"] == pytest.approx(3e-6)
+    assert model.SEARCH_CURRENTS["i_pair"][0] <= searched <= model.SEARCH_CURRENTS["i_pair"][1]
+    assert low < searched / sizes.width < high
 
 
 def test_every_density_bound_lies_in_every_corner(tables):
@@ -218,7 +224,7 @@ def test_worst_of_unknown_row_refused(monkeypatch):
 def test_row_past_a_floor_is_named(table_folder, tmp_path):
     """The pair is not a variable, so its offset term alone (0.487 mV at tt) is a floor; a limit just
     below it cannot be met, and the printout names the row and the corner"""
-    path = small_spec(tmp_path, iterations=20, replace=[("max = 0.8\n", "max = 0.48\n")])
+    path = small_spec(tmp_path, iterations=20, replace=[("max = 0.78\n", "max = 0.48\n")])
     lines = []
     design, results, judgements, misses = size.size(path, tmp_path / "out.toml", table_folder, "test",
                                                     log=lines.append, workers=1)
@@ -255,6 +261,13 @@ def test_search_settings_refused(tmp_path):
     path.write_text(text.replace("step = 2", "reach = 1.001"))
     assert specs.load(path).search["reach"] == 1.001
 
+    # Guard band of the search, just past each end
+    for guard in ("0.5", "-0.001", '"some"'):
+        path.write_text(text.replace("step = 2", f"reach = 2.0\nguard = {guard}").replace("guard = 0.04", ""))
+        refused(SpecError, lambda: specs.load(path), "guard")
+    path.write_text(text.replace("step = 2", "reach = 2.0").replace("guard = 0.04", "guard = 0.499"))
+    assert specs.load(path).search["guard"] == 0.499
+
 
 # The committed sizing
 
@@ -283,8 +296,8 @@ def test_corners_without_a_bias_named_before_the_search(table_folder, tmp_path):
     assert text.count(old) == 1
     path = tmp_path / "core.toml"
     path.write_text(text.replace(old, old.replace("gm_id = 16", "gm_id = 18")).replace(
-        'pelgrom = "sizing/pelgrom.toml"', f'pelgrom = "{ROOT / "sizing" / "pelgrom.toml"}"')
-        + "\n[search]\niterations = 0\n")
+        'pelgrom = "sizing/pelgrom.toml"', f'pelgrom = "{ROOT / "sizing" / "pelgrom.toml"}"').replace(
+        "\n[search]\n", "\n[search]\niterations = 0\n"))
     spec = specs.load(path)
     tables = TableCache(table_folder)
     coefficients = size.Coefficients(spec.pelgrom)

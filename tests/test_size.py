@@ -12,7 +12,7 @@ import pytest
 
 from helpers import refused
 from ngspice import ROOT
-from padim import kit, mismatch, size
+from padim import kit, mismatch, passives, size
 from padim import spec as specs
 from padim.kit import KitError
 from padim.size import SizingError
@@ -92,7 +92,11 @@ def test_gbw_from_looked_up_gm1(run, corner):
     result = run.results[corner]
     assert result.failure is None, result.failure
     gm1 = looked_up(run, corner, "M1B", "GM")
-    ideal = gm1 / (2 * math.pi * run.design.cc) / 1e6
+
+    # Take Cc at the corner from the drawn plates and the measured MiM coefficients
+    design = run.design
+    cc = passives.capacitance(run.tables.passives(), corner, design.cc_plate, design.cc_plate, design.cc_mult)
+    ideal = gm1 / (2 * math.pi * cc) / 1e6
 
     # Take the folding node's share and the second stage's A2 / (1 + A2) from direct lookups
     gm4, gmb4, gds4 = (looked_up(run, corner, "M4B", quantity) for quantity in ("GM", "GMB", "GDS"))
@@ -101,7 +105,7 @@ def test_gbw_from_looked_up_gm1(run, corner):
     a2 = looked_up(run, corner, "M7", "GM") / (looked_up(run, corner, "M7", "GDS") + looked_up(run, corner, "M8", "GDS")
                                                + 1 / run.spec.rload)
     hand = ideal * share * a2 / (1 + a2)
-    print(f"  {corner}: gm1 {gm1 * 1e6:.3f} uS, Cc {run.design.cc * 1e12:g} pF, gm1 / (2 pi Cc) {ideal:.5f} MHz, "
+    print(f"  {corner}: gm1 {gm1 * 1e6:.3f} uS, Cc {cc * 1e12:.4f} pF, gm1 / (2 pi Cc) {ideal:.5f} MHz, "
           f"share {share:.4f}, A2 {a2:.2f}: GBW {hand:.5f} MHz by hand, {result.figures['gbw_mhz']:.5f} MHz by the model")
     assert result.figures["gm1_us"] == pytest.approx(gm1 * 1e6, rel=1e-6)
     assert result.figures["gm1_cc_mhz"] == pytest.approx(ideal, rel=1e-6)
@@ -653,6 +657,8 @@ def test_read_sizing_equals_written(run, tmp_path):
               f"{cut.finger_w:g} / {cut.length:g} x {cut.fingers} written")
         assert read == cut, group
     assert design.cc == run.design.cc and design.rz == run.design.rz
+    assert (design.cc_plate, design.cc_mult, design.rz_length) == \
+        (run.design.cc_plate, run.design.cc_mult, run.design.rz_length)
     assert design.currents == pytest.approx(run.design.currents, rel=1e-6)
     assert spec_name == run.spec.path.as_posix()
 
@@ -691,3 +697,77 @@ def test_read_sizing_device_without_length(tmp_path):
     path = tmp_path / "no_length.toml"
     path.write_text(text[:cut] + text[end:])
     refused(SizingError, lambda: size.read_sizing(path, model), "M7", "l")
+
+
+# The correction pair's draw from the folding nodes
+
+def spec_with(tmp_path, old, new):
+    text = SPEC.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "core.toml"
+    path.write_text(text.replace(old, new).replace('pelgrom = "sizing/pelgrom.toml"', f'pelgrom = "{PELGROM}"'))
+    return path
+
+
+@pytest.mark.parametrize("draw", [0.0, 0.25e-6, 0.5e-6])
+def test_fold_draw_leaves_the_cascodes(run, tmp_path, draw):
+    spec = specs.load(spec_with(tmp_path, "fold_draw = 0.25e-6", f"fold_draw = {draw!r}"))
+    result = model.figures(run.design, spec, "tt", run.tables, run.coefficients)
+    assert result.failure is None, result.failure
+    currents = result.currents
+    for side in "AB":
+        cascode = currents["top" + side] - currents["pair"] - draw
+        print(f"  draw {draw * 1e6:.2f} uA, side {side}: top {currents['top' + side] * 1e6:.4f} uA, pair "
+              f"{currents['pair'] * 1e6:.4f} uA, cascode {currents['cascode' + side] * 1e6:.4f} uA")
+        assert currents["cascode" + side] == pytest.approx(cascode, rel=1e-9)
+
+
+def test_fold_draw_refused(tmp_path):
+    refused(SpecError, lambda: specs.load(spec_with(tmp_path, "fold_draw = 0.25e-6", "fold_draw = -1e-9")),
+            "fold_draw", "negative")
+    refused(SpecError, lambda: specs.load(spec_with(tmp_path, "fold_draw = 0.25e-6", 'fold_draw = "a lot"')),
+            "fold_draw")
+
+
+def test_fold_draw_in_the_verify_subcircuit(run):
+    from padim import verify
+    text = verify.subcircuit(model, run.design, spec=run.spec)
+    print("  " + "\n  ".join(line for line in text.splitlines() if line.startswith(("idraw", "xcc", "xrz"))))
+    assert "idraw_fa FA VSS dc 2.5e-07" in text and "idraw_fb FB VSS dc 2.5e-07" in text
+    assert "idraw" not in verify.subcircuit(model, run.design)
+
+
+# Cc and Rz as drawn in the sizing file
+
+@pytest.mark.parametrize("case", ["no RZ", "RZ of two units", "CC not square", "CC of 2.5 plates",
+                                  "RZ of another model", "CC without w"])
+def test_sizing_with_garbled_passives_refused(run, tmp_path, case):
+    path = size.write_sizing(tmp_path / "core.toml", model, run.spec, run.design, run.results, "test")
+    text = path.read_text()
+    plate = f"w = {run.design.cc_plate:g}\nl = {run.design.cc_plate:g}\nmult = {run.design.cc_mult}"
+    changes = {
+        "no RZ": ('name = "RZ"', 'name = "RZ2"'),
+        "RZ of two units": ('w = 0.69\nl = ' + f"{run.design.rz_length:g}\nmult = 1",
+                            'w = 0.69\nl = ' + f"{run.design.rz_length:g}\nmult = 2"),
+        "CC not square": (plate, plate.replace(f"l = {run.design.cc_plate:g}", "l = 20")),
+        "CC of 2.5 plates": (plate, plate.replace(f"mult = {run.design.cc_mult}", "mult = 2.5")),
+        "RZ of another model": ('model = "sky130_fd_pr__res_high_po_0p69"', 'model = "sky130_fd_pr__res_xhigh_po_0p69"'),
+        "CC without w": (plate, plate.replace(f"w = {run.design.cc_plate:g}\n", "")),
+    }
+    old, new = changes[case]
+    assert text.count(old) == 1, case
+    path.write_text(text.replace(old, new))
+    print(f"  {case}:")
+    refused(SizingError, lambda: size.read_sizing(path, model), str(path))
+
+
+def test_drawn_passives_give_their_values_at_the_sizing_corner(run):
+    """Cc and Rz of the first cut equal the measured devices of their drawn sizes at tt"""
+    design, measured = run.design, run.tables.passives()
+    cc = passives.capacitance(measured, "tt", design.cc_plate, design.cc_plate, design.cc_mult)
+    rz = passives.resistance(measured, "tt", design.rz_length)
+    print(f"  Cc {design.cc * 1e12:.5f} pF as {design.cc_mult} plates of {design.cc_plate:g} um "
+          f"({cc * 1e12:.5f} pF), Rz {design.rz / 1e3:.4f} kOhm as {design.rz_length:g} um ({rz / 1e3:.4f} kOhm)")
+    assert design.cc_plate <= model.MIM_PLATE
+    assert design.cc == pytest.approx(cc, rel=1e-5) and design.rz == pytest.approx(rz, rel=1e-5)
+    assert (design.cc_mult - 1) * passives.capacitance(measured, "tt", model.MIM_PLATE, model.MIM_PLATE) < cc

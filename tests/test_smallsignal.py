@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from helpers import refused
-from padim.smallsignal import Network, NetworkError, crossover
+from padim.smallsignal import Network, NetworkError, crossover, gain_margin
 
 
 def poles_and_zeros(a0, poles, zeros=()):
@@ -188,3 +188,43 @@ def test_junctions_go_to_a_bulk_node():
     assert network.c[network.index["D"], network.index["D"]] == pytest.approx(1e-12)
     assert network.c[network.index["D"], network.index["S"]] == pytest.approx(-1e-12)
     assert network.c[network.index["S"], network.index["S"]] == pytest.approx(1e-12)
+
+
+# Gain margin of known loops
+
+def three_poles_margin(decibels, pole=2 * math.pi * 1e5):
+    """Three equal poles put the phase at -180 degrees where each lags 60, at sqrt(3) times the pole,
+    and |T| there is a0 / 8, so a0 = 8 / 10^(GM / 20)"""
+    return 8 / 10 ** (decibels / 20), pole * math.sqrt(3) / (2 * math.pi)
+
+
+@pytest.mark.parametrize("decibels", [9.9, 10.1, 4.7])
+def test_gain_margin_three_poles(decibels):
+    a0, crossing = three_poles_margin(decibels)
+    pole = 2 * math.pi * 1e5
+    frequency, margin = gain_margin(poles_and_zeros(a0, [pole, pole, pole]))
+    row_met = margin >= 10
+    print(f"  a0 {a0:.5f}, three poles at 100 kHz: phase crossover {frequency / 1e3:.4f} kHz against "
+          f"{crossing / 1e3:.4f} by hand, gain margin {margin:.5f} dB against {decibels} by hand, "
+          f"{'met' if row_met else 'miss'} against >= 10 dB")
+    assert frequency == pytest.approx(crossing, rel=1e-6)
+    assert margin == pytest.approx(decibels, abs=1e-5)
+    assert row_met == (decibels >= 10)
+
+
+def test_gain_margin_with_gain_above_unity_is_negative():
+    # An unstable loop: |T| is 2 where the phase crosses -180 degrees
+    a0, _ = three_poles_margin(-20 * math.log10(2))
+    _, margin = gain_margin(poles_and_zeros(a0, [1e5, 1e5, 1e5]))
+    print(f"  |T| = 2 at the phase crossover: gain margin {margin:.4f} dB")
+    assert margin == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_gain_margin_never_crossing_is_refused():
+    # Two poles lag 180 degrees only at infinite frequency
+    message = refused(NetworkError, lambda: gain_margin(poles_and_zeros(1e4, [1e3, 1e6])), "never crosses -180")
+    assert "no gain margin" in message
+
+
+def test_gain_margin_of_positive_feedback_is_refused():
+    refused(NetworkError, lambda: gain_margin(poles_and_zeros(-10, [1e3, 1e3, 1e3])), "not a negative feedback")

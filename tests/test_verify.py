@@ -127,6 +127,34 @@ def test_margin_verdict_at_the_row(margin):
     assert verdict == (margin > 60)
 
 
+def three_poles(frequency, a0, pole_hz):
+    return a0 / (1 + 1j * np.asarray(frequency) / pole_hz) ** 3
+
+
+@pytest.mark.parametrize("decibels", [9.9, 10.1])
+def test_gain_margin_verdict_at_the_row(decibels):
+    """Three equal poles cross -180 degrees at sqrt(3) times the pole, where |T| = a0 / 8"""
+    pole = 1e5
+    a0 = 8 / 10 ** (decibels / 20)
+    figures = verify.loop_figures(GRID, three_poles(GRID, a0, pole))
+    row = Row("gain_margin_db_0p5p", minimum=10, unit="dB")
+    verdict = row.judge(figures["gain_margin_db"])
+    print(f"  gain margin {decibels} dB by hand at {pole * math.sqrt(3) / 1e3:.2f} kHz, "
+          f"{figures['gain_margin_db']:.4f} dB measured at {figures['phase_crossover_hz'] / 1e3:.2f} kHz: "
+          f"{'met' if verdict else 'miss'} against {row.limit}")
+    assert figures["phase_crossover_hz"] == pytest.approx(pole * math.sqrt(3), rel=0.01)
+    assert figures["gain_margin_db"] == pytest.approx(decibels, abs=0.02)
+    assert verdict == (decibels > 10)
+
+
+def test_gain_margin_without_a_phase_crossover_is_no_pass():
+    figures = verify.loop_figures(GRID, two_poles(GRID, 1e5, 10.0, 1e6))
+    print(f"  two poles: gain margin {figures['gain_margin_db']}, {figures['gain_margin_note']}")
+    assert figures["gain_margin_db"] is None
+    assert "never crosses -180 degrees" in figures["gain_margin_note"]
+    assert not Row("gain_margin_db_0p5p", minimum=10).judge(figures["gain_margin_db"])
+
+
 @pytest.mark.parametrize("case", ["stays above unity", "starts below unity", "falling frequencies",
                                   "two points"])
 def test_loop_refused(case):
@@ -399,7 +427,8 @@ def test_swapped_inputs_give_no_valid_margin(runs, setup):
 def test_gain_and_bandwidth_against_the_op(runs, setup, table_folder):
     spec, design, simulated = setup.spec, setup.design, runs.simulated
     op = simulated["op"]
-    report = Report(spec, model, design, {}, {CORNER: simulated}, [], 0.0, {}, [], 0.0)
+    predicted = size.evaluate(model, design, spec, TableCache(table_folder), size.Coefficients(ROOT / spec.pelgrom))
+    report = Report(spec, model, design, predicted, {CORNER: simulated}, [], 0.0, {}, [], 0.0)
     for figure, corner, hand, value in report.hand_checks():
         print(f"  {figure} at {corner}: {value:.6g} simulated, {hand:.6g} from the op run, ratio {value / hand:.4f}")
         assert value == pytest.approx(hand, rel=0.02)

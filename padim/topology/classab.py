@@ -117,6 +117,8 @@ def first_cut(spec, tables, log=print):
     device's and the control device's at the design currents, so that the translinear loop sets
     i_quiescent at the sizing corner.
     """
+    if spec.fold_draw:
+        raise ModelError(f"{spec.path}: the class-AB model takes no fold_draw, but [design] sets {spec.fold_draw:g} A")
     start = spec.start
     unknown = set(start) - set(BRANCHES) - set(GROUPS) - {"cc", "rz_gm"}
     if unknown:
@@ -560,7 +562,7 @@ def figures(design, spec, corner, tables, pelgrom, guess=None):
     a2 = (out_p["GM"] + follow * out_n["GM"]) / (out_p["GDS"] + out_n["GDS"] + 1 / spec.rload)
 
     try:
-        gain, margins, unity = loop_figures(design, spec, points)
+        gain, margins, unity, gain_margins = loop_figures(design, spec, points)
     except smallsignal.NetworkError as error:
         result.failure = f"the loop gain has no margin: {error}"
         return result
@@ -597,6 +599,7 @@ def figures(design, spec, corner, tables, pelgrom, guess=None):
     for key, margin in margins.items():
         result.figures[f"pm_deg_{key}"] = margin
         result.figures[f"unity_mhz_{key}"] = unity[key] / 1e6
+        result.figures[f"gain_margin_db_{key}"] = gain_margins[key]
     result.terms = terms
     result.terms["slack_device"] = slack_device
     return result
@@ -623,8 +626,8 @@ def network(design, spec, points, load):
 
 
 def loop_figures(design, spec, points):
-    """DC gain, and unity-gain frequency and phase margin at each load, from the node equations"""
-    margins, unity = {}, {}
+    """DC gain, and unity-gain frequency, phase margin and gain margin at each load, from the node equations"""
+    margins, unity, gain_margins = {}, {}, {}
     gain = None
     for load in spec.cload:
         net = network(design, spec, points, load)
@@ -633,7 +636,8 @@ def loop_figures(design, spec, points):
         frequency, margin = smallsignal.crossover(lambda grid: -net.response(grid, "OUT"))
         margins[load_key(load)] = margin
         unity[load_key(load)] = frequency
-    return gain, margins, unity
+        gain_margins[load_key(load)] = smallsignal.gain_margin(lambda grid: -net.response(grid, "OUT"))[1]
+    return gain, margins, unity, gain_margins
 
 
 FIXED_FIGURES = ("dc_gain_db", "a1_db", "a2_db", "gbw_mhz", "offset_mv", "supply_ua", "quiescent_ua",

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from padim import kit, mismatch, smallsignal
+from padim import kit, mismatch, passives as passive_devices, smallsignal
 from padim.table import TableError
 
 BOLTZMANN = 1.380649e-23
@@ -95,9 +95,12 @@ class Sizes:
 @dataclass
 class Design:
     sizes: dict                  # group -> Sizes
-    cc: float                    # F
-    rz: float                    # Ohm
+    cc: float                    # F at the sizing corner
+    rz: float                    # Ohm at the sizing corner
     currents: dict = field(default_factory=dict)   # branch -> A, the design intent
+    cc_plate: float = 0.0        # um, side of each square MiM plate of Cc
+    cc_mult: int = 0             # plates in parallel
+    rz_length: float = 0.0       # um, body of the one res_high_po_0p69 unit of Rz
 
     def device(self, group):
         return self.sizes[group]
@@ -182,7 +185,10 @@ def first_cut(spec, tables, log=print):
         design.rz = nulling_resistor(design, spec, tables, factor, whole=True)
     except CornerFailure as failure:
         raise ModelError(f"the first cut has no bias at the sizing corner {spec.sizing_corner}: {failure}") from None
-    log(f"  Cc {design.cc * 1e12:g} pF, Rz {design.rz / 1e3:g} kOhm ({factor:g} / gm2 at {spec.sizing_corner})")
+    draw_passives(design, spec, tables, whole=True)
+    log(f"  Cc {design.cc * 1e12:g} pF ({design.cc_mult} MiM plates of {design.cc_plate:g} um), Rz "
+        f"{design.rz / 1e3:g} kOhm ({design.rz_length:g} um of res_high_po_0p69; {factor:g} / gm2 at "
+        f"{spec.sizing_corner})")
     return design
 
 
@@ -235,16 +241,21 @@ def reference_fingers(ideal, ratios, tolerance=0.05):
 
 
 # Search variables: the current density of one group of each mirror family and of each lone
-# group at the sizing corner, the L of four groups, two branch currents and Cc. The pair stays as
-# drawn at its budgeted current, the bias branches at theirs, and Rz at rz_gm / gm2.
+# group at the sizing corner, the L of four groups, three branch currents, Cc and Rz in units of
+# 1/gm2. The pair stays as drawn (48 fingers of 5 um / 1 um a device), but its current moves; the
+# bias branches stay at theirs.
 DENSITY_GROUPS = ("tail", "top", "pcas", "ncas", "mirror", "vbn", "vbp")
 LENGTH_GROUPS = ("top", "pcas", "ncas", "mirror")
-SEARCH_CURRENTS = {"i_cascode": (1.0e-6, 4.0e-6), "i_stage2": (1.0e-6, 12e-6)}
+SEARCH_CURRENTS = {"i_pair": (2.0e-6, 6.0e-6), "i_cascode": (1.0e-6, 4.0e-6), "i_stage2": (1.0e-6, 12e-6)}
 CC_RANGE = (2e-12, 20e-12)
+RZ_GM_RANGE = (0.5, 4.0)
+MIM_PLATE = 30.0                # um, the largest square plate of Cc
+MIM_LEAST = 2.0                 # um
+RZ_LEAST = 1.0                  # um of body
+PASSIVE_GRID = 0.01             # um
 DENSITY_VGS = (0.05, 1.1)       # |VGS| span, in V, whose ID/W each corner's table must reach
 DENSITY_VDS = 0.3
 L_GRID = 0.005                  # um
-CC_GRID = 0.01e-12              # F
 
 
 # The search holds the headroom row at every device, because its least switches between devices
@@ -297,8 +308,11 @@ def group_currents(design, spec):
 def search_variables(design, spec, tables):
     """The search's variables at the first cut, with their bounds"""
     devices = dict((row[1], row[2]) for row in DEVICES)
-    return sized_variables(design, spec, tables, devices, group_currents(design, spec), LENGTH_GROUPS,
-                           DENSITY_GROUPS, SEARCH_CURRENTS, CC_RANGE, "compensation")
+    variables = sized_variables(design, spec, tables, devices, group_currents(design, spec), LENGTH_GROUPS,
+                                DENSITY_GROUPS, SEARCH_CURRENTS, CC_RANGE, "compensation")
+    variables.append(Variable("rz_gm", start_number(spec.start, "rz_gm"), *RZ_GM_RANGE,
+                              "nulling resistor in units of 1/gm2 at the sizing corner"))
+    return variables
 
 
 def sized_variables(design, spec, tables, devices, currents, length_groups, density_groups, search_currents,
@@ -333,11 +347,45 @@ def design_at(values, base, spec, tables, rz_gm, whole=False):
     currents.update({branch: values[branch] for branch in SEARCH_CURRENTS})
     design = Design(dict(base.sizes), values["cc"], 0.0, currents)
     sizes_at(values, base, design, group_currents(design, spec), DENSITY_GROUPS, members, whole)
-    if whole:
-        design.cc = round(design.cc / CC_GRID) * CC_GRID
-        design.cc = float(f"{design.cc:.4g}")
-    design.rz = nulling_resistor(design, spec, tables, rz_gm, whole)
+    design.rz = nulling_resistor(design, spec, tables, values.get("rz_gm", rz_gm), whole)
+    draw_passives(design, spec, tables, whole)
     return design
+
+
+def draw_passives(design, spec, tables, whole=False):
+    """Cc as square MiM plates and Rz as one res_high_po_0p69 unit that give their values at the
+    sizing corner; whole puts the sizes on the grid and takes the values back from them
+
+    Rz stays one unit, because ngspice drops m on a 0p69 instance when no plain res_high_po in the
+    deck carries it.
+    """
+    measured = tables.passives()
+    corner = spec.sizing_corner
+    values = measured.values(corner)
+    largest = passive_devices.capacitance(measured, corner, MIM_PLATE, MIM_PLATE)
+    mult = max(1, math.ceil(design.cc / largest - 1e-9))
+    plate = (math.sqrt(design.cc / mult * 1e15) - values.mim_p) / values.mim_q
+    length = (design.rz - values.res_r0) / values.res_r1
+    if whole:
+        plate = round(plate / PASSIVE_GRID) * PASSIVE_GRID
+        length = round(length / PASSIVE_GRID) * PASSIVE_GRID
+    if plate < MIM_LEAST or length < RZ_LEAST:
+        raise CornerFailure(f"Cc of {design.cc * 1e12:.3g} pF or Rz of {design.rz / 1e3:.3g} kOhm is below the "
+                            f"least plate of {MIM_LEAST:g} um or body of {RZ_LEAST:g} um")
+    design.cc_plate, design.cc_mult, design.rz_length = plate, mult, length
+    if whole:
+        design.cc_plate, design.rz_length = float(f"{plate:.2f}"), float(f"{length:.2f}")
+        cc, rz = corner_passives(design, corner, tables)
+        design.cc, design.rz = float(f"{cc:.6g}"), float(f"{rz:.6g}")
+
+
+def corner_passives(design, corner, tables):
+    """Cc in F and Rz in Ohm of the drawn devices at a corner's resistor and capacitor sections"""
+    if not design.cc_mult:
+        raise ModelError("the design has no drawn Cc and Rz; a sizing file holds them as [[passive]]")
+    measured = tables.passives()
+    return (passive_devices.capacitance(measured, corner, design.cc_plate, design.cc_plate, design.cc_mult),
+            passive_devices.resistance(measured, corner, design.rz_length))
 
 
 def sizes_at(values, base, design, group_i, density_groups, family_of, whole):
@@ -470,10 +518,11 @@ def solve(design, spec, corner, tables, guess=None):
         for side, output in (("A", "A"), ("B", "B")):
             folding, source = "F" + side, "X" + side
             top = biaser.current(p, sizes["top"], vsg_p, vdd - nodes[folding], 0, "M3" + side)
-            cascode = top - currents["pair"]
+            cascode = top - currents["pair"] - spec.fold_draw
             if cascode <= 0:
                 raise CornerFailure(f"M3{side} gives {top * 1e6:.3f} uA, no more than the pair's "
-                                    f"{currents['pair'] * 1e6:.3f} uA, so the cascode M4{side} carries no current")
+                                    f"{currents['pair'] * 1e6:.3f} uA and the fold's draw of "
+                                    f"{spec.fold_draw * 1e6:.3f} uA, so the cascode M4{side} carries no current")
             currents["top" + side] = top
             currents["cascode" + side] = cascode
             vsg_4 = biaser.gate(p, sizes["pcas"], cascode, nodes[folding] - nodes[output], vdd - nodes[folding],
@@ -609,9 +658,11 @@ def figures(design, spec, corner, tables, pelgrom, guess=None):
     a2 = m7["GM"] / g_out2
     a0 = a1 * a2
 
-    # Loop gain from the node equations of the whole op-amp, broken at INN as the bench breaks it
+    # Loop gain from the node equations of the whole op-amp, broken at INN as the bench breaks it,
+    # with Cc and Rz at the corner's values
+    cc, rz = corner_passives(design, corner, tables)
     try:
-        margins, unity = loop_figures(design, spec, points)
+        margins, unity, gain_margins = loop_figures(spec, points, cc, rz)
     except smallsignal.NetworkError as error:
         result.failure = f"the loop gain has no margin: {error}"
         return result
@@ -648,8 +699,10 @@ def figures(design, spec, corner, tables, pelgrom, guess=None):
         "dc_gain_db": 20 * math.log10(a0),
         "a1_db": 20 * math.log10(a1),
         "a2_db": 20 * math.log10(a2),
-        "gbw_mhz": gm1 * share / (2 * math.pi * design.cc) * a2 / (1 + a2) / 1e6,
-        "gm1_cc_mhz": gm1 / (2 * math.pi * design.cc) / 1e6,
+        "gbw_mhz": gm1 * share / (2 * math.pi * cc) * a2 / (1 + a2) / 1e6,
+        "gm1_cc_mhz": gm1 / (2 * math.pi * cc) / 1e6,
+        "cc_pf": cc * 1e12,
+        "rz_kohm": rz / 1e3,
         "offset_mv": offset,
         "noise_nv": noise_nv,
         "supply_ua": supply * 1e6,
@@ -667,19 +720,20 @@ def figures(design, spec, corner, tables, pelgrom, guess=None):
     for key, margin in margins.items():
         result.figures[f"pm_deg_{key}"] = margin
         result.figures[f"unity_mhz_{key}"] = unity[key] / 1e6
+        result.figures[f"gain_margin_db_{key}"] = gain_margins[key]
     result.terms = terms
     result.terms["slack_device"] = slack_device
     return result
 
 
-def loop_figures(design, spec, points):
-    """Unity-gain frequency and phase margin at each load from the node equations
+def loop_figures(spec, points, cc, rz):
+    """Unity-gain frequency, phase margin and gain margin at each load from the node equations
 
     INN is driven and OUT carries the load, rload to the mid-supply (an AC ground) and the gate of
     a replica's M1A, whose source follows half of it, as the bench's loop break has it.
     """
     nodes = dict.fromkeys(node for row in DEVICES for node in row[3:7])
-    margins, unity = {}, {}
+    margins, unity, gain_margins = {}, {}, {}
     for load in spec.cload:
         network = smallsignal.Network([*nodes, "CZ"], grounds=("VDD", "VSS", "INP"))
         for name, group, device, drain, gate, source, bulk in DEVICES:
@@ -687,14 +741,15 @@ def loop_figures(design, spec, points):
         first = points["M1A"]
         replica = first["CGG"] + first["CGDO"] + first["CGSO"] - (first["CGS"] + first["CGSO"]) / 2
         network.admittance("OUT", "VSS", conductance=1 / spec.rload, capacitance=load + replica)
-        network.admittance("B", "CZ", conductance=1 / design.rz if design.rz > 0 else 1e3)
-        network.admittance("CZ", "OUT", capacitance=design.cc)
+        network.admittance("B", "CZ", conductance=1 / rz if rz > 0 else 1e3)
+        network.admittance("CZ", "OUT", capacitance=cc)
         network.drive("INN")
         frequency, margin = smallsignal.crossover(lambda grid: -network.response(grid, "OUT"))
         key = load_key(load)
         margins[key] = margin
         unity[key] = frequency
-    return margins, unity
+        gain_margins[key] = smallsignal.gain_margin(lambda grid: -network.response(grid, "OUT"))[1]
+    return margins, unity, gain_margins
 
 
 def load_key(load):
@@ -703,16 +758,16 @@ def load_key(load):
 
 
 FIXED_FIGURES = ("dc_gain_db", "a1_db", "a2_db", "gbw_mhz", "offset_mv", "noise_nv", "supply_ua", "slack_mv",
-                 "gm1_cc_mhz", "gm1_us", "folding_share", "gm2_us", "tail_slack_mv", "systematic_offset_mv", "r_up_mohm", "r_down_mohm",
+                 "gm1_cc_mhz", "cc_pf", "rz_kohm", "gm1_us", "folding_share", "gm2_us", "tail_slack_mv", "systematic_offset_mv", "r_up_mohm", "r_down_mohm",
                  "folding_pole_mhz", "mirror_pole_mhz")
 
 
 def figure_names(spec, fixed=FIXED_FIGURES):
-    """Every figure that a model gives for a spec: its fixed ones and the margin and unity-gain
-    frequency at each load"""
+    """Every figure that a model gives for a spec: its fixed ones and the phase margin, unity-gain
+    frequency and gain margin at each load"""
     names = list(fixed)
     for load in spec.cload:
-        names += [f"pm_deg_{load_key(load)}", f"unity_mhz_{load_key(load)}"]
+        names += [f"pm_deg_{load_key(load)}", f"unity_mhz_{load_key(load)}", f"gain_margin_db_{load_key(load)}"]
     return names
 
 
@@ -764,7 +819,19 @@ COMPARED = (
 
 
 def passives(design):
-    return [f"rz B CZ {design.rz:g}", f"cc CZ OUT {design.cc:g}"]
+    """Cc and Rz as the kit's devices of their drawn sizes"""
+    if not design.cc_mult:
+        raise ModelError("the design has no drawn Cc and Rz; a sizing file holds them as [[passive]]")
+    return [f"xrz B CZ VSS {passive_devices.RESISTOR} l={design.rz_length:g} mult=1 m=1",
+            f"xcc CZ OUT {passive_devices.MIM} w={design.cc_plate:g} l={design.cc_plate:g} "
+            f"mult={design.cc_mult} m={design.cc_mult}"]
+
+
+def bench_sources(spec):
+    """The correction pair's common-mode draw from each folding node, as verify's benches hold it"""
+    if not spec.fold_draw:
+        return []
+    return [f"idraw_fa FA VSS dc {spec.fold_draw:g}", f"idraw_fb FB VSS dc {spec.fold_draw:g}"]
 
 
 def group_referral(group, figures):

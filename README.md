@@ -36,8 +36,11 @@ In Python you look a quantity up by VGS, or by gm/ID on the branch above the gm/
     table.lookup_vgs(L=1, GM_ID=20, VDS=0.6)
 
 `make tables` builds the whole set and `make tables-ci` the corners and widths that the tests read.
-The grid, the accuracy against ngspice, the limits of the tables and the time and memory they take
-are in `doc/tables.md`.
+Both also run `padim passives`, which measures the MiM capacitor and `res_high_po_0p69` at every
+corner of the locked limits, with that corner's resistor and capacitor sections, and keeps the
+coefficients beside the tables in `passives.toml`. The grid, the accuracy against ngspice, the
+passives, the limits of the tables and the time and memory they take are in `doc/tables.md`.
+
 padim also measures the mismatch coefficients of both devices from pair Monte Carlo:
 
     padim pelgrom                        # writes sizing/pelgrom.toml; `make pelgrom` also draws the chart
@@ -51,15 +54,26 @@ that meets every row at all seven corners:
     padim size specs/core.toml           # writes sizing/core.toml and prints the search and every corner
 
 The model solves the node voltages at each of the seven corners with W fixed, and predicts gain,
-phase margin (from the node equations of the whole op-amp), GBW, offset sigma, thermal noise,
-supply current and headroom slack. The circuit, the
-model and the predictions are in `doc/core_sizing.md`. `padim verify` simulates the sized op-amp
+phase margin and gain margin (from the node equations of the whole op-amp), GBW, offset sigma,
+thermal noise, supply current and headroom slack. Cc and Rz are drawn as MiM plates and one
+`res_high_po_0p69` unit, and the model takes them at each corner's measured value. The circuit,
+the model and the predictions are in `doc/core_sizing.md`. `padim verify` simulates the sized op-amp
 at every corner and compares each prediction with ngspice:
 
     padim verify sizing/core.toml        # op, loop gain, noise, 200 offset samples and the offset terms
 
 `make verify-check` runs it in CI and fails unless every miss stands in `signoff/pending`. The
 comparison is in `doc/core_verify.md`.
+
+The core that is drawn is the one that padim sized. `padim netlist` writes it as a subcircuit of
+kit devices (the input pair as the `input_pair` cell, Cc and Rz as the MiM and `res_high_po_0p69`
+devices) and the sizes that the Magic generators read:
+
+    padim netlist sizing/core.toml       # writes netlist/core_opamp.spice and sizing/core_cells.toml
+
+Both files are generated, and `make netlist-check` regenerates them in CI and compares. A sizing of
+another topology, a device that the kit lacks and an input pair that differs from the drawn cell
+are refused.
 
 The class-AB op-amp has its spec in `specs/classab.toml` and uses the same commands:
 
