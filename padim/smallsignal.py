@@ -106,12 +106,8 @@ class Network:
         return solution[:, [self.nodes[position] for position in keep].index(node)]
 
 
-def crossover(gain, low=1.0, high=1e10, points_a_decade=20):
-    """Unity-gain frequency and phase margin of a loop gain given as a function of frequency arrays
-
-    The phase is unwrapped from the lowest frequency, where the gain must be real and positive,
-    so that more than 180 degrees of lag shows as a negative margin.
-    """
+def sampled(gain, low, high, points_a_decade):
+    """A loop gain on a logarithmic grid, refused unless finite and real and positive at the lowest frequency"""
     grid = np.logspace(math.log10(low), math.log10(high),
                        int(points_a_decade * math.log10(high / low)) + 1)
     values = gain(grid)
@@ -119,6 +115,16 @@ def crossover(gain, low=1.0, high=1e10, points_a_decade=20):
         raise NetworkError("the loop gain is not finite over the frequency grid")
     if values[0].real <= 0 or abs(values[0].imag) > abs(values[0].real):
         raise NetworkError(f"the loop gain at {low:g} Hz is {values[0]:.3g}, not a negative feedback loop")
+    return grid, values
+
+
+def crossover(gain, low=1.0, high=1e10, points_a_decade=20):
+    """Unity-gain frequency and phase margin of a loop gain given as a function of frequency arrays
+
+    The phase is unwrapped from the lowest frequency, where the gain must be real and positive,
+    so that more than 180 degrees of lag shows as a negative margin.
+    """
+    grid, values = sampled(gain, low, high, points_a_decade)
     if abs(values[0]) <= 1:
         raise NetworkError(f"the loop gain at {low:g} Hz is {abs(values[0]):.3g}, which never crosses unity")
     below = np.nonzero(np.abs(values) < 1)[0]
@@ -142,13 +148,7 @@ def gain_margin(gain, low=1.0, high=1e10, points_a_decade=20):
     through -180 degrees. A loop whose phase never gets there within the range has no margin to
     read, and is refused rather than passed.
     """
-    grid = np.logspace(math.log10(low), math.log10(high),
-                       int(points_a_decade * math.log10(high / low)) + 1)
-    values = gain(grid)
-    if not np.all(np.isfinite(values)):
-        raise NetworkError("the loop gain is not finite over the frequency grid")
-    if values[0].real <= 0 or abs(values[0].imag) > abs(values[0].real):
-        raise NetworkError(f"the loop gain at {low:g} Hz is {values[0]:.3g}, not a negative feedback loop")
+    grid, values = sampled(gain, low, high, points_a_decade)
     phases = np.unwrap(np.angle(values))
     past = np.nonzero(phases <= -math.pi)[0]
     if not len(past):
