@@ -279,7 +279,7 @@ stand as listed misses in `signoff/pending` with the best floors above.
 | Gain margin | `specs/classab.toml` now holds it to at least 10 dB at both loads, and `padim verify` measures it; the committed sizing predates the row and misses it at nine of the fourteen corner and load points in ngspice (4.90 dB at sf_cold without load capacitance, the least), and it is not sized again yet |
 | Cc and Rz at their corner values | the class-AB model still holds both compensation branches as ideal values; the core's MiM and `res_high_po_0p69` devices at each corner's value are not in this model yet |
 | Systematic offset of Table 4.4 | not measured by `padim verify` |
-| The class-AB sizing rebuild | `make sizing-classab-check` is not a CI step, for time; since the gain margin rows were added to the spec, a rebuild would no longer equal the committed sizing, which was searched without them |
+| The class-AB sizing rebuild | `make sizing-classab-check` is not a CI step, for time, and it was not run after the gain margin rows were added to the spec, whose search now holds them; the committed sizing was searched without them |
 
 Each is a row of `signoff/pending` (`padim:floors:classab:*`, `padim:size:classab:*`,
 `padim:verify:classab:*` and `padim:passives:classab`), except the last two, which are named here.
