@@ -31,8 +31,11 @@ runs, hand values and planted faults. Every other part is named by its pending k
      - serious
      - CH2 sits at the cascode drains (nodes A and B) and switches the mirror's diode connection
        with them, so every first-stage device lies between CH1 and CH2.
-     - ``chopper_ia:spec:chopped_offset_mc`` on the extracted IA (``unbuilt:cell:core``,
-       ``unbuilt:bench:ia_tran``), and the offset terms of the core model (``padim:sizing``)
+     - ``tests/test_core.py`` on the core's schematic (``netlist/core.spice``): 1 mV at the gate
+       of M1B, M3B, M4B, M5B or M6B moves the offset of ``core_dc`` by equal and opposite amounts
+       in the two phases (M4B +17.17 and -17.16 uV, M5B +3.62 and -3.62 uV at tt), while the second
+       stage after CH2 keeps its sign; later ``chopper_ia:spec:chopped_offset_mc`` on the extracted
+       IA (``unbuilt:cell:chopper_ia``, ``unbuilt:bench:ia_tran``)
    * - 2
      - For a common-mode input each core is a follower whose feedback runs through R2 into about
        0.7 pF. The pole near 0.4 MHz lies below the core's GBW and leaves about 19 degrees of

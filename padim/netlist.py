@@ -46,6 +46,24 @@ PASSIVES = {
 }
 
 
+# The output chopper CH2 sits between the first-stage outputs A and B and the gates that they drive
+# in the op-amp: the mirror gates (MG, the diode connection) and the second stage's gate with Rz
+# (SG). Both are ports of their own, so that the core's schematic joins them to A and B through CH2
+PORTS = ("INP", "INN", "OUT", "IBIAS", "A", "B", "MG", "SG", "VDD", "VSS")
+CHOPPED_GATES = {"M6A": ("A", "MG"), "M6B": ("A", "MG"), "M7": ("B", "SG")}
+CHOPPED_PASSIVES = {"RZ": ("B", "SG")}
+
+
+def chopped(nodes, swap):
+    """Nodes with one moved from a first-stage output to the gate node that CH2 joins it to"""
+    if swap is None:
+        return list(nodes)
+    old, new = swap
+    if old not in nodes:
+        raise NetlistError(f"{old} is not among the nodes {' '.join(nodes)}, so it cannot move to {new}")
+    return [new if node == old else node for node in nodes]
+
+
 class NetlistError(ValueError):
     pass
 
@@ -267,18 +285,23 @@ def netlist_lines(transistors, passives, command, sizing_path):
              f"* The input pair is the {PAIR_CELL} cell of netlist/{PAIR_CELL}.spice, which a bench includes",
              "* together with the kit's models.",
              "",
-             f".subckt {SUBCIRCUIT} {' '.join(folded_cascode.PORTS)}"]
+             "* MG (the mirror gates) and SG (the second stage's gate and Rz) are joined to the first-stage",
+             "* outputs A and B by the output chopper; tie A to MG and B to SG for the op-amp unchopped.",
+             "",
+             f".subckt {SUBCIRCUIT} {' '.join(PORTS)}"]
     for device in transistors:
         if device.name == PAIR_DEVICES[0]:
             lines.append(f"xpair {first.drain} {second.drain} {first.gate} {second.gate} {first.source} "
                          f"{first.bulk} {PAIR_CELL}")
         elif device.group != PAIR_GROUP:
-            lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
+            gate = chopped([device.gate], CHOPPED_GATES.get(device.name))[0]
+            lines.append(f"X{device.name} {device.drain} {gate} {device.source} {device.bulk} "
                          f"{device.model} W={number(device.finger_w)} L={number(device.length)} nf=1 "
                          f"mult={device.fingers} m={device.fingers}")
     for passive in passives:
         width = f" W={number(passive.width)}" if PASSIVE_MODELS[passive.model].width is None else ""
-        lines.append(f"X{passive.name} {' '.join(passive.nodes)} {passive.model}{width} "
+        nodes = chopped(passive.nodes, CHOPPED_PASSIVES.get(passive.name))
+        lines.append(f"X{passive.name} {' '.join(nodes)} {passive.model}{width} "
                      f"L={number(passive.length)} mult={passive.mult} m={passive.mult}")
     lines.append(".ends")
     return lines

@@ -76,7 +76,7 @@ def test_every_device_with_its_sizes_and_nothing_else(written):
     ports, found = instances(written[0])
     devices = transistors()
     print(f"  {len(found)} instances for {len(devices)} transistors and {len(passives())} passives")
-    assert ports == ["core_opamp", "INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
+    assert ports == ["core_opamp", "INP", "INN", "OUT", "IBIAS", "A", "B", "MG", "SG", "VDD", "VSS"]
 
     # Transistors outside the pair, one instance each
     expected = {"xpair"} | {f"X{name}" for name, entry in devices.items() if entry["group"] != "pair"}
@@ -86,7 +86,8 @@ def test_every_device_with_its_sizes_and_nothing_else(written):
         if entry["group"] == "pair":
             continue
         nodes, model, parameters = found[f"X{name}"]
-        assert nodes == [entry["drain"], entry["gate"], entry["source"], entry["bulk"]], name
+        gate = {"M6A": "MG", "M6B": "MG", "M7": "SG"}.get(name, entry["gate"])
+        assert nodes == [entry["drain"], gate, entry["source"], entry["bulk"]], name
         assert model == entry["model"], name
         assert float(parameters["W"]) == entry["finger_w"], name
         assert float(parameters["L"]) == entry["l"], name
@@ -97,7 +98,8 @@ def test_every_device_with_its_sizes_and_nothing_else(written):
     for name, entry in passives().items():
         nodes, model, parameters = found[f"X{name}"]
         print(f"  X{name}: {' '.join(nodes)} {model} {parameters}")
-        assert nodes == entry["nodes"] and model == entry["model"], name
+        expected_nodes = ["SG" if node == "B" else node for node in entry["nodes"]] if name == "RZ" else entry["nodes"]
+        assert nodes == expected_nodes and model == entry["model"], name
         assert float(parameters["L"]) == entry["l"], name
         assert int(parameters["mult"]) == int(parameters["m"]) == entry["mult"], name
         if "res_high_po_0p69" in model:
@@ -137,7 +139,7 @@ def test_op_in_unity_gain_feedback(written):
 vdd vdd 0 {SUPPLY:g}
 ibias vdd ibias {IBIAS:g}
 vinp inp 0 {COMMON_MODE:g}
-x1 inp out out ibias vdd 0 core_opamp
+x1 inp out out ibias a b a b vdd 0 core_opamp
 rload out half {RLOAD:g}
 vhalf half 0 {COMMON_MODE:g}
 .control

@@ -15,7 +15,8 @@ the sign-off simulates on the extracted layout at every corner.
 | `input_pair` | the core's NMOS input pair, 48 fingers of 5 um / 1 um per device, common centroid, guard ring | drawn; DRC, LVS, extraction and its own rows pass |
 | `input_chopper` | CH1 of one core, four transmission gates of 40 um nfet and 40 um pfet | drawn; DRC, LVS, extraction and its own rows pass |
 | `feedback_array` | R2A, Rg and R2B in 36 units of `res_high_po` in one interdigitated row | drawn; DRC, LVS, extraction and its own rows pass |
-| `core`, `chopper_ia` | the core op-amp and the amplifier | not built yet (see `signoff/pending`) |
+| `core` | CH1, the op-amp as padim sized it (`core_opamp`, written by `padim netlist`), CH2 at the first-stage outputs and the phase inverters | schematic only; `core_ac` and `core_dc` meet the locked rows on it (`doc/core_schematic.md`); not drawn yet |
+| `chopper_ia` | the amplifier | not built yet (see `signoff/pending`) |
 
 ## The sizing tool
 
