@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := input_pair input_chopper feedback_array
 
 .PHONY: all setup layout checks run test tables tables-ci passives pelgrom pelgrom-check sizing sizing-check verify-check \
-	netlist netlist-check sizing-classab sizing-classab-check verify-classab floors plots clean
+	netlist netlist-check rtl-check sizing-classab sizing-classab-check verify-classab floors plots clean
 
 all: layout
 
@@ -103,6 +103,12 @@ floors: setup
 plots: setup
 	$(PADIM) plot --tables $(TABLES) --device nfet_01v8_lvt --width 5 --corners tt27 ss-40 ff125 --out build/plots
 	$(PADIM) plot --tables $(TABLES) --device pfet_01v8_lvt --width 5 --corners tt27 ss-40 ff125 --out build/plots
+
+# Chop clock: the RTL against its own testbench (the tests also run it)
+rtl-check:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/chop_clock_tb.vvp rtl/chop_clock_tb.v rtl/chop_clock.v
+	vvp -n build/rtl/chop_clock_tb.vvp
 
 # Own layout checks
 checks: setup layout

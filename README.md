@@ -91,7 +91,8 @@ are in `doc/classab.md`, the comparison with ngspice in `doc/classab_verify.md`.
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the testbenches over corners and mismatch, and the planted faults |
-| ngspice 45 | testbenches and the tests |
+| ngspice 45 | testbenches and the tests, with its XSPICE code models for the chop clock |
+| Icarus Verilog | the chop clock's RTL test (`.ci/run` installs Debian's `iverilog` where it is missing) |
 | Magic 8.3 and Netgen 1.5 | layout generation, extraction and LVS |
 | KLayout 0.30 | DRC and the own guard-ring check |
 | Python 3.11 | padim, tests and own checks; `make setup` installs padim and its packages (NumPy, SciPy, spicelib, Matplotlib, pytest, KLayout) into `build/venv` |
@@ -108,6 +109,14 @@ reason; the project is not signed off while that list holds a row. `.ci/run` run
 every cell, runs `signoff run signoff/chopper_ia.toml` whole and prints the pending list and the time
 of each step. The step times on two cores, before and after the kit's sections replaced `.lib`, are in
 `doc/ci_budget.md`.
+
+## Chop clock
+
+Every chopped testbench takes its phases from `benches/chop_clock.inc`, XSPICE digital models of
+the same logic as `rtl/chop_clock.v`: PH1 and PH2 for CH1 with a dead time (20 ns nominal), and PM1
+and PM2 for CH2 and the RRL with an overlap (10 ns nominal), at 50 kHz. `make rtl-check` runs the
+RTL's own testbench in Icarus, and `tests/test_chop_clock.py` also compares the XSPICE clock with
+the RTL edge by edge. The phases, the edge order and the measured figures are in `doc/chop_clock.md`.
 
 ## Own layout checks
 
