@@ -130,8 +130,8 @@ def write_sizing(path, model, spec, design, results, command, outcome=None):
               f'spec = "{spec.path.as_posix()}"',
               f'topology = "{spec.topology}"',
               f'sizing_corner = "{spec.sizing_corner}"',
-              f"cc = {fmt(design.cc)}",
-              f"rz = {fmt(design.rz)}"]
+              f"cc = {design.cc!r}",
+              f"rz = {design.rz!r}"]
     lines += [f"{name} = {fmt(value)}" for name, value in design.currents.items()]
     for name, group, device, drain, gate, source, bulk in model.DEVICES:
         sizes = design.sizes[group]
@@ -143,9 +143,9 @@ def write_sizing(path, model, spec, design, results, command, outcome=None):
     if getattr(design, "cc_mult", 0):
         lines += ["", "[[passive]]", 'name = "CC"', f'model = "{passives.MIM}"', 'nodes = ["CZ", "OUT"]',
                   f"w = {design.cc_plate:g}", f"l = {design.cc_plate:g}", f"mult = {design.cc_mult}",
-                  f"value = {fmt(design.cc)}"]
+                  f"value = {design.cc!r}"]
         lines += ["", "[[passive]]", 'name = "RZ"', f'model = "{passives.RESISTOR}"', 'nodes = ["B", "CZ", "VSS"]',
-                  "w = 0.69", f"l = {design.rz_length:g}", "mult = 1", f"value = {fmt(design.rz)}"]
+                  "w = 0.69", f"l = {design.rz_length:g}", "mult = 1", f"value = {design.rz!r}"]
     for corner, result in results.items():
         lines += ["", "[[prediction]]", f'corner = "{corner}"']
         if result.failure:

@@ -375,8 +375,7 @@ def draw_passives(design, spec, tables, whole=False):
     design.cc_plate, design.cc_mult, design.rz_length = plate, mult, length
     if whole:
         design.cc_plate, design.rz_length = float(f"{plate:.2f}"), float(f"{length:.2f}")
-        cc, rz = corner_passives(design, corner, tables)
-        design.cc, design.rz = float(f"{cc:.6g}"), float(f"{rz:.6g}")
+        design.cc, design.rz = corner_passives(design, corner, tables)
 
 
 def corner_passives(design, corner, tables):
