@@ -43,8 +43,12 @@ runs, hand values and planted faults. Every other part is named by its pending k
      - serious
      - About 2 pF of MiM across each R2 cancels the pole. Two rows hold the phase margin of each
        core inside the IA for common-mode and differential signals.
-     - ``chopper_ia:spec:ia_phase_margin_cm``, ``chopper_ia:spec:ia_phase_margin_dm``
-       (``unbuilt:bench:ia_loop``, ``unbuilt:cell:chopper_ia``)
+     - ``chopper_ia:spec:ia_phase_margin_cm`` and ``chopper_ia:spec:ia_phase_margin_dm`` through
+       ``benches/ia_loop.sp`` on the amplifier's schematic: at least 63.6 degrees in common mode
+       and 91.9 degrees in differential mode at every corner (ff_hot the least);
+       ``tests/test_ia_loop.py``: without Cf the common-mode margin at tt falls from 77.1 to 16.2
+       degrees, and the input of the core measures 1.1 pF, not 0.7 pF (the layout is not drawn
+       yet, ``unbuilt:cell:chopper_ia``)
    * - 3
      - Each core drives R2 + Rg/2 (about 602 kOhm), which costs 5.5 to 6.4 dB of DC gain. A core
        loaded down to 84 dB gives an IA gain of 237.4, 1.1 % low before any mismatch.
