@@ -122,9 +122,12 @@ checks: setup layout
 run: checks
 	signoff run signoff/chopper_ia.toml
 
-# Tests
+# Tests, on two workers that take a test file each; -rA prints every test's report at the end,
+# because the workers' output does not stream
+TEST_WORKERS ?= 2
+
 test: setup tables-ci
-	PADIM_TABLES=$(TABLES) $(PYTHON) -m pytest -v -s tests
+	PADIM_TABLES=$(TABLES) $(PYTHON) -m pytest -v -rA -n $(TEST_WORKERS) --dist loadfile tests
 
 clean:
 	rm -rf build
