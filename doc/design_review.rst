@@ -66,8 +66,11 @@ runs, hand values and planted faults. Every other part is named by its pending k
      - Only CH1 uses non-overlapping phases. CH2 and the RRL demodulator use the overlapping
        phases PM1 and PM2, and the dead time is studied at 0, 5 and 20 ns on the core schematic
        before layout.
-     - ``unbuilt:study:dead_time``, ``chopper_ia:spec:chopped_offset``,
-       ``chopper_ia:spec:chopped_offset_mc``
+     - The dead-time study on the amplifier's schematic (``doc/dead_time.md``): at 0, 5 and 20 ns
+       of dead time the settled offset of each of four runs moves by at most 0.7 uV at 50 kHz, and
+       the 20 ns and 50 kHz are kept; CH2 stays overlapping, because until the RRL exists it
+       carries up to 82 nA (sample 26); ``chopper_ia:spec:chopped_offset_mc`` stays open on the
+       schematic without the RRL
    * - 5
      - With the clock held, the RRL integrator winds to a rail on its own offset. Its correction
        current of 150 to 200 nA then reads as core offset and fails the 3 mV row by itself.
@@ -101,7 +104,10 @@ runs, hand values and planted faults. Every other part is named by its pending k
      - Faults aim at the per-corner rows (7 runs each) and are planted in the Magic generator and
        the schematic alike. The CI plan counts the rebuilds and ``ia_noise``, and one extracted
        run of ``ia_tran`` and of ``ia_noise`` is timed before the plateau lengths are fixed.
-     - The per-step times that ``.ci/run`` prints
+     - The per-step times that ``.ci/run`` prints (``doc/ci_budget.md``); one schematic run of
+       ``ia_tran`` (1300 us) takes 15 to 19 s on one core, and the extracted run, estimated from the cells
+       drawn so far, 120 to 170 s (``doc/ia_tran.md``), which the budget does not hold
+       (``unbuilt:budget:ia_tran_extracted``)
    * - 9
      - The input W-cut fault might never fail the chopped offset row, because an ideal chopper
        removes a static 12 mV. That would leave a listed miss that blocks every release.
@@ -406,6 +412,45 @@ Its findings are entered here as the parts that they guard are built.
        against the fitted model within 10 % (the pfet at 5 uA/um measures 4.60 mV against 5.08 mV
        from the fit and 6.89 mV from the card alone), and the input pair's 200-sample offset
        against the fit within 10 %
+
+Review of the release 2 plan
+----------------------------
+
+The plan of release 2 had a review of its own. Its findings are entered here as the parts that they
+guard are built; A1, A2, A4 and A5 concern the ripple-reduction loop, which is not built yet.
+
+.. list-table:: Findings of the review of the release 2 plan
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A3
+     - The CI budget was miscounted: three faults measured on ``ia_tran`` are 21 runs, not 14,
+       and four copies need a rebuild and extraction, not two. At 25 s a run the total is 57.5
+       minutes.
+     - serious
+     - The counts are corrected, an extracted ``ia_tran`` run is capped at 25 s on one core,
+       ``ch1_charge``'s 0.5 ns step and the project's ``.lib`` start-up are removed first, and each
+       fault aims at the shortest bench that prints its row.
+     - ``doc/ci_budget.md``: the project's own steps took 497 s and signoff 136 s on two cores
+       after the ``.lib`` start-up and ``ch1_charge``'s step were removed; ``doc/ia_tran.md``: an
+       extracted ``ia_tran`` run is estimated at 120 to 170 s, past the 25 s cap
+       (``unbuilt:budget:ia_tran_extracted``)
+   * - A6
+     - Three figures were wrong: the ripple for 3 mV is 0.39 to 0.60 V, the RRL must remove 43.5
+       to 49.5 dB, and the differential bandwidth is GBW / 241, so a plateau needs about 130 us
+       to settle at ss 125 C.
+     - moderate
+     - The figures are corrected, and the plateau lengths follow the settling as measured.
+     - ``benches/ia_tran.sp`` on the schematic: with the searched core the differential bandwidth
+       is 4.3 kHz at ss_hot (a time constant of 37 us), so the differential plateaus are 400 us
+       long, and the change over their last two pairs of chop periods is at most 65 ppm at every
+       corner and 24 ppm over 40 samples (``doc/ia_tran.md``); the ripple of up to 98 mV over 40
+       samples without the RRL is ``chopper_ia:spec:ripple_mc/schematic``
 
 Second simulation of the searched core
 --------------------------------------

@@ -16,7 +16,7 @@ the sign-off simulates on the extracted layout at every corner.
 | `input_chopper` | CH1 of one core, four transmission gates of 40 um nfet and 40 um pfet | drawn; DRC, LVS, extraction and its own rows pass |
 | `feedback_array` | R2A, Rg and R2B in 36 units of `res_high_po` in one interdigitated row | drawn; DRC, LVS, extraction and its own rows pass |
 | `core` | CH1, the op-amp as padim sized it (`core_opamp`, written by `padim netlist`), CH2 at the first-stage outputs and the phase inverters | schematic only; `core_ac` and `core_dc` meet the locked rows on it (`doc/core_schematic.md`); not drawn yet |
-| `chopper_ia` | the amplifier | not built yet (see `signoff/pending`) |
+| `chopper_ia` | two cores, the feedback array, Cf across each R2 and the bias mirror | schematic only; `ia_loop` and `ia_tran` run on it with the chop clock (`doc/ia_loop.md`, `doc/ia_tran.md`, `doc/dead_time.md`); not drawn yet |
 
 ## The sizing tool
 
