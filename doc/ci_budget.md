@@ -32,6 +32,35 @@ The same commit 3bf38e7 took 2955 s on two cores at the end of release 1 (the pr
 2130 s, signoff 819 s), on the machine of an earlier session. Times from different machines can
 differ by a factor of two, so compare steps only within one table.
 
+## With the core and the amplifier
+
+The core's sizing with its passives and gain margin rows, `padim netlist`, the chop clock, the
+schematics of the core and the amplifier and their benches (`core_ac`, `core_dc`, `ia_loop`,
+`ia_tran` with 47 runs) added to both the tests and signoff. The tests now run on two pytest
+workers (`make test`, `TEST_WORKERS`), a test file each. A fresh clone of main at 978cf7d, run the
+same way on 2026-12-20:
+
+| Step | Time |
+|---|---|
+| setup | 20 s |
+| test: 28 tables and the passives | 142 s |
+| test: pytest on two workers (535 passed, 6 xfailed) | 201 s |
+| test, whole step | 343 s |
+| pelgrom | 35 s |
+| sizing (60 iterations of the search) | 126 s |
+| netlist | 1 s |
+| verify (core) | 26 s |
+| classab (verify) | 32 s |
+| Project's own steps | 583 s (9.7 min) |
+| layout and checks | 2 s |
+| signoff | 458 s |
+| Total | 1043 s (17.4 min) |
+
+The commit before the test workers and the longer zero plateau (81f5db9), run the same way, took
+490 s for the test step, 800 s (13.3 min) for the project's own steps and 487 s for signoff. In signoff, the 47 runs of `ia_tran` on the amplifier's
+schematic take 15 to 19 s each on one core. An extracted run is estimated at 120 to 170 s, which
+the budget cannot hold (`doc/ia_tran.md`).
+
 ## What changed
 
 Every deck that padim and the tests write now loads the kit's corner as the section's own `.param`
