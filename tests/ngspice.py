@@ -9,6 +9,11 @@ from padim import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = kit.model_library()
+
+# Schematics of the core and of the amplifier, subcells first
+NETLIST = ROOT / "netlist"
+CORE_CELLS = [NETLIST / f"{name}.spice" for name in ("input_pair", "input_chopper", "core_opamp", "core")]
+AMPLIFIER_CELLS = CORE_CELLS + [NETLIST / f"{name}.spice" for name in ("feedback_array", "chopper_ia")]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

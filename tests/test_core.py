@@ -7,12 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from ngspice import ROOT, SpiceError, bench_deck, run_deck
+from ngspice import CORE_CELLS as CELLS
+from ngspice import NETLIST, ROOT, SpiceError, bench_deck, run_deck
 from padim import verify
 
-NETLIST = ROOT / "netlist"
-CELLS = [NETLIST / "input_pair.spice", NETLIST / "input_chopper.spice", NETLIST / "core_opamp.spice",
-         NETLIST / "core.spice"]
 AC_BENCH = ROOT / "benches" / "core_ac.sp"
 DC_BENCH = ROOT / "benches" / "core_dc.sp"
 SIZES = tomllib.loads((ROOT / "sizing" / "provisional.toml").read_text())

@@ -6,17 +6,14 @@ import re
 import numpy as np
 import pytest
 
-from ngspice import ROOT, SpiceError, bench_deck, run_deck
+from ngspice import AMPLIFIER_CELLS as CELLS
+from ngspice import CORE_CELLS, NETLIST, ROOT, SpiceError, bench_deck, run_deck
 from padim import verify
 
-NETLIST = ROOT / "netlist"
-CELL_NAMES = ("input_pair", "input_chopper", "core_opamp", "core", "feedback_array", "chopper_ia")
-CELLS = [NETLIST / f"{name}.spice" for name in CELL_NAMES]
 CELL = NETLIST / "chopper_ia.spice"
 BENCH = ROOT / "benches" / "ia_loop.sp"
 CORE_AC = ROOT / "benches" / "core_ac.sp"
 ARRAY = ROOT / "benches" / "array.sp"
-CORE_CELLS = CELLS[:4]
 MODES = ("cm", "dm")
 CORES = (1, 2)
 TRACES = ["v(fb1)", "v(inv1)", "v(fb2)", "v(inv2)", "v(outp)", "v(celloutp)", "v(celloutn)"]
@@ -374,7 +371,7 @@ def test_instance_check_refuses_garbled_input(case):
 
 # A missing cell
 
-@pytest.mark.parametrize("missing", CELL_NAMES)
+@pytest.mark.parametrize("missing", [cell.stem for cell in CELLS])
 def test_missing_cell_fails(tmp_path, missing):
     cells = [cell for cell in CELLS if cell.stem != missing]
     with pytest.raises(SpiceError) as caught:

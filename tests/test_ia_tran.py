@@ -2,15 +2,12 @@
 
 import pytest
 
-from ngspice import ROOT, SpiceError, bench_deck, run_deck
+from ngspice import AMPLIFIER_CELLS as CELLS
+from ngspice import CORE_CELLS, ROOT, SpiceError, bench_deck, run_deck
 from padim.spec import Row
 
-NETLIST = ROOT / "netlist"
-CELLS = [NETLIST / name for name in ("input_pair.spice", "input_chopper.spice", "core_opamp.spice", "core.spice",
-                                     "feedback_array.spice", "chopper_ia.spice")]
 TRAN_BENCH = ROOT / "benches" / "ia_tran.sp"
 AC_BENCH = ROOT / "benches" / "core_ac.sp"
-CORE_CELLS = CELLS[:4]
 
 # The bridge as the bench writes it
 BRIDGE = ("ep bridge_p 0 value={v(cm) + v(diff) / 2}", "en bridge_n 0 value={v(cm) - v(diff) / 2}",
