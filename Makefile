@@ -64,6 +64,16 @@ sizing-check: setup
 	$(PADIM) size specs/core.toml --tables $(TABLES) --out build/sizing/core.toml
 	diff -u sizing/core.toml build/sizing/core.toml && echo "sizing: the rebuild equals sizing/core.toml"
 
+# RRL sizing from the committed core sizing: the committed file, and a rebuild that must equal it
+.PHONY: rrl rrl-check
+
+rrl: setup
+	$(PADIM) rrl specs/rrl.toml --tables $(TABLES) --out sizing/rrl.toml
+
+rrl-check: setup
+	$(PYTHON) -m padim.cli rrl specs/rrl.toml --tables $(TABLES) --out build/rrl/rrl.toml
+	diff -u sizing/rrl.toml build/rrl/rrl.toml && echo "rrl: the rebuild equals sizing/rrl.toml"
+
 # Core netlist and cell sizes from the committed sizing: the committed files, and a rebuild that
 # must equal them
 netlist: setup

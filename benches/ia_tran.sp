@@ -1,7 +1,7 @@
 Amplifier transient with the chop clock: plateaus of zero input, a common-mode step, +Vd and -Vd
 
 * The bridge is two 350 Ohm gauges on each side, 175 Ohm from VDD/2 +/- vd / 2 into INP and INN.
-* RRL_EN rises at 1 us; the ripple-reduction loop is not built yet, so nothing in the core uses it.
+* RRL_EN rises at 1 us, and the ripple-reduction loops settle within the zero plateau.
 * Each figure is an average over whole chop periods (twice 1 / fchop) at the end of its plateau:
 *   0 to 400 us     zero input at a common mode of VDD/2, the offset and the ripple
 *   400 to 700 us   the common mode 50 mV higher, the offset again for CMRR

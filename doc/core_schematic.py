@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from padim import kit, passives  # noqa: E402
 
 NETLIST = ROOT / "netlist"
-CELLS = [NETLIST / "input_pair.spice", NETLIST / "input_chopper.spice", NETLIST / "core_opamp.spice"]
+CELLS = [NETLIST / "input_pair.spice", NETLIST / "input_chopper.spice", NETLIST / "core_opamp.spice",
+         NETLIST / "rrl.spice"]
 BENCH = ROOT / "benches" / "core_ac.sp"
 LOADS = ("0.5p", "3p")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -33,6 +34,8 @@ def variant(name):
             continue
         elif line.startswith("XI") and name in ("opamp", "ch2"):
             continue
+        elif line.startswith("xrrl") and name != "core":
+            line = "* RRL left out: its correction pair's draw\nidrawa FA VSS dc 0.25u\nidrawb FB VSS dc 0.25u"
         keep.append(line)
     if name in ("opamp", "ch1"):
         keep.insert(-1, "* CH2 left out: A drives MG and B drives SG\nrch2a A MG 1e-3\nrch2b B SG 1e-3")
@@ -74,7 +77,7 @@ def main():
     with tempfile.TemporaryDirectory(prefix="core-schematic-") as folder:
         with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
             results = dict(zip(jobs, pool.map(lambda job: run(*job, folder), jobs)))
-    print("| Corner | Load | Figure | Op-amp alone | With CH1 and the inverters | With CH2 | Core |")
+    print("| Corner | Load | Figure | Op-amp alone | With CH1 and the inverters | With CH2 | Core with the RRL |")
     print("|---|---|---|---|---|---|---|")
     for corner in corners:
         for load in LOADS:

@@ -77,17 +77,25 @@ runs, hand values and planted faults. Every other part is named by its pending k
      - serious
      - RRL_EN low resets the integrator and removes the correction. ``core_dc`` and ``core_ac``
        hold it low, and ``ia_tran`` raises it and starts its plateaus after the RRL has settled.
-     - ``chopper_ia:spec:core_offset`` and ``chopper_ia:spec:core_offset_mc``
-       (``unbuilt:bench:core_dc``), and the settling time before the first plateau of
-       ``unbuilt:bench:ia_tran``
+     - ``tests/test_rrl_checks.py::test_reset_removes_the_correction`` on the core's schematic with
+       the RRL (``netlist/rrl.spice``): with RRL_EN low the correction difference is at most
+       0.26 nA (ss_cold) and ``core_dc`` reads the same offset as the core without the RRL within
+       2.1 uV at every corner; ``chopper_ia:spec:core_offset`` and
+       ``chopper_ia:spec:core_offset_mc`` hold RRL_EN low; ``ia_tran`` raises it at 1 us, and the
+       loop settles within 11 chop periods (``tests/test_rrl_forced.py``), long before the zero
+       plateau ends at 400 us. RRL_EN must be low whenever the clock is held (``doc/rrl.md``,
+       finding L5 below)
    * - 6
      - The RRL as first drawn has no error signal. The ripple is a triangle locked to the clock,
        and a triangle demodulated by the same phases averages to zero.
      - serious
      - The RRL senses the output through a series capacitor into the virtual ground of a Gm-C
        integrator, so the sensed current is a square wave in phase with the clock.
-     - ``unbuilt:spec:ripple`` and ``chopper_ia:spec:ripple_mc`` (see case 1 of the second
-       review below). The RRL test with a forced core offset is ``unbuilt:test:rrl_forced_offset``.
+     - ``tests/test_rrl_forced.py`` on the amplifier's schematic: with 0, +/-1.5, +/-3 and 4.5 mV
+       forced in one core the differential ripple settles within 2 mV peak in 5 to 7 chop periods
+       (3 mV) at every corner, and in 8 to 11 with 3 mV of opposite sign in the two cores, and the two cores' corrections differ by gm1 times the forced
+       offset within 6 %; ``chopper_ia:spec:ripple_mc`` on the schematic (case 1 of the second
+       review below)
    * - 7
      - The first ripple estimate was a third of the real figure. 3 mV of core offset at
        gm1 = 51 uS into 5 pF for 10 us gives 0.3 V peak to peak, and with a 0.24 V plateau the
@@ -95,7 +103,11 @@ runs, hand values and planted faults. Every other part is named by its pending k
      - moderate
      - The ripple is gm1 Vos / (2 Cc fchop) peak to peak. The chopper runs at 50 to 100 kHz, the
        RRL range is at least 250 nA a core, and the plateaus start after the RRL has settled.
-     - ``unbuilt:spec:ripple``, ``chopper_ia:spec:ripple_mc`` (``unbuilt:bench:ia_tran``)
+     - ``tests/test_rrl_checks.py::test_ripple_without_rrl_against_hand``: with RRL_EN held low
+       3 mV gives 0.76 to 0.85 of gm1 Vos / (2 Cc fchop) at the differential output (the
+       differential loop at 50 kHz takes the rest); ``tests/test_rrl_checks.py::test_range_with_both_cores_past_it``:
+       at least 501 nA of correction at every corner; the zero plateau of ``ia_tran`` ends 20 chop
+       periods after RRL_EN rises
    * - 8
      - The first CI plan ran each fault at every corner of its row, rebuilt and re-extracted each
        layout fault and left out the noise bench, which came to 53 to 62 minutes on two cores. A
@@ -116,8 +128,12 @@ runs, hand values and planted faults. Every other part is named by its pending k
        near 1.2 V peak to peak clips the output, and the chopped offset moves far past 20 uV.
        This is checked on the schematic before layout. If the fault still passes, its miss is
        listed and the design is not changed to catch it.
-     - ``unbuilt:fault:input_w_cut`` against ``chopper_ia:spec:core_offset`` and
-       ``chopper_ia:spec:chopped_offset``
+     - ``tests/test_w_cut.py`` on the amplifier's schematic: the cut gives about 12 mV, the RRL
+       corrects up to its range, and the triangle left (about 0.15 V a side) stays inside the
+       swing, so no output clips at any corner, and the chopped offset passes the 20 uV row at six
+       corners (at most 19.1 uV) and fails it only at fs_cold (27.2 uV). Both are listed misses
+       of the test, and the design is not changed. The ripple (232 to 274 mV against 2 mV) fails at
+       every corner. The fault entries are ``unbuilt:fault:input_w_cut``
    * - 10
      - CH1 gates of 14 um measure 70 kOhm at ss -40 C with a 0.6 V common mode, not under
        50 kOhm. The four gates in the IA's signal path then add 60 nV/rtHz at 233 K.
@@ -398,9 +414,11 @@ Its findings are entered here as the parts that they guard are built.
      - moderate
      - The core model evaluates gm1 at every corner from the node solution, and Cc is chosen so
        that the phase margin holds at the largest gm1 and the GBW at the smallest.
-     - ``sizing/core.toml``: gm1 from 63.5 uS (ss_hot) to 95.2 uS (sf_cold), Cc = 8 pF, GBW at
-       least 1.14 MHz and phase margin at least 66.8 degrees predicted, 63.8 degrees simulated (``doc/core_sizing.md``). The RRL's
-       range is still to come (``unbuilt:cell:core``).
+     - ``sizing/core.toml``: gm1 from 83.5 uS (ss_hot) to 124.1 uS (sf_cold) with the pair's
+       current searched, Cc from 8.45 to 10.73 pF over the MiM corners (``doc/core_sizing.md``);
+       the RRL's range is 500 nA in ``padim rrl`` and at least 501 nA on the amplifier's schematic
+       at every corner (``tests/test_rrl_checks.py::test_range_with_both_cores_past_it``), 4.0 mV
+       at the largest gm1
    * - R8
      - The plan took A_beta of both lvt devices as zero because the cards carry no beta term. The
        pfet's VGS mismatch at a forced current still falls with current density, so a model with
@@ -417,7 +435,7 @@ Review of the release 2 plan
 ----------------------------
 
 The plan of release 2 had a review of its own. Its findings are entered here as the parts that they
-guard are built; A1, A2, A4 and A5 concern the ripple-reduction loop, which is not built yet.
+guard are built.
 
 .. list-table:: Findings of the review of the release 2 plan
    :header-rows: 1
@@ -428,6 +446,34 @@ guard are built; A1, A2, A4 and A5 concern the ripple-reduction loop, which is n
      - Severity
      - Fix or reason for none
      - Covered by
+   * - A1
+     - Two single-ended RRL integrators leave their common mode to nothing. Switch leakage at the
+       virtual grounds (about 23 pA at 125 C) drives both outputs to a rail in 0.07 to 0.4 s, and
+       the ripple of a 3 mV offset returns.
+     - serious
+     - One fully differential integrator with common-mode feedback at its outputs, and an input
+       common-mode hold, because the inputs meet only capacitors and switches and need a DC path
+       of their own. The hold returns its current into the sense node, which the demodulator shares
+       between the inputs (``doc/rrl.md``).
+     - ``tests/test_rrl_checks.py::test_common_mode_with_current_into_integrator_inputs``: with
+       5 nA into both inputs of both integrators and 3 mV forced, the input common mode stays
+       within 36.5 mV and the output's within 20.7 mV of VREF, and the ripple settles within 2 mV
+       peak (1.76 mV at ff_cold, the most) in 5 to 7 periods, at every corner; with the current in
+       one core only it does not (finding M2 below)
+   * - A2
+     - The RRL's loop gain depends on the core's feedback at the chop frequency, by 52 to 77
+       times between the amplifier's differential mode and a follower. Sized on a follower, it
+       would have k = 2.8 to 4.1 in the amplifier and oscillate.
+     - serious
+     - k is specified in the amplifier's differential mode (0.25 to 1 at every corner, with the
+       correction pair's Gm falling near its range), and the RRL is designed and tested on the
+       amplifier's schematic with the clock of ``ia_tran``. The common-mode share is reported
+       apart.
+     - ``padim rrl`` (``sizing/rrl.toml``): k from 0.463 (ss_cold, at 3 mV) to 0.778 (ff_cold, at
+       0 mV); ``tests/test_rrl_forced.py``: k from 0.34 (ss_cold, 3 mV of opposite sign in the
+       two cores) to 0.63 a period on the amplifier's schematic, and at 1.5 mV the first period's
+       k lies 0.79 to 0.85 of padim's k_start; the common-mode share gains 0.012 to 0.017 a
+       period and reaches 1 % in 5 to 8 ms
    * - A3
      - The CI budget was miscounted: three faults measured on ``ia_tran`` are 21 runs, not 14,
        and four copies need a rebuild and extraction, not two. At 25 s a run the total is 57.5
@@ -440,6 +486,30 @@ guard are built; A1, A2, A4 and A5 concern the ripple-reduction loop, which is n
        after the ``.lib`` start-up and ``ch1_charge``'s step were removed; ``doc/ia_tran.md``: an
        extracted ``ia_tran`` run is estimated at 120 to 170 s, past the 25 s cap
        (``unbuilt:budget:ia_tran_extracted``)
+   * - A4
+     - The RRL's correction pair injects its own mismatch at the folding nodes even with RRL_EN
+       low: 25 nA or 0.31 mV at the input on a 450 nA tail with 2 um x 2 um devices.
+     - moderate
+     - The correction pair is an offset term of padim's RRL model beside the core model's offset
+       (budget 0.16 mV), and its common-mode draw (``fold_draw``, 0.25 uA a side) is part of the
+       core's cascode branch current.
+     - ``sizing/rrl.toml``: 0.088 to 0.094 mV with one 5 um / 4 um finger a side;
+       ``tests/test_rrl_checks.py``: the reset correction over 40 samples at tt has a sigma of
+       109 uV at the input against padim's 92 uV, and 2 mV planted at one correction device moves
+       the offset exactly as gm1 times its current at M1A's gate does; ``core_offset_mc`` on the
+       schematic with the RRL in
+   * - A5
+     - The ripple left after the RRL is the difference of its own offsets (2 mV at 3 sigma needs
+       0.47 mV sigma, about 370 um2 a device), and its integrator capacitors were in no area
+       budget.
+     - moderate
+     - The integrator's pair is 400 um2 a device and its loads are stacks of four 40 um2 fingers,
+       which keep the pfet's mismatch small at the input. Cs and the integrator's gain are design
+       variables, and the MiM of one RRL (Cs, two Cint and two output capacitors, about 6300 um2)
+       counts in the area row.
+     - ``sizing/rrl.toml``: sigma_int from 0.410 to 0.454 mV, 0.96 mV peak at 3 sigma at the
+       differential output; ``chopper_ia:spec:ripple_mc`` on the schematic with the RRL
+       (at most 1.11 mV over 40 samples); ``unbuilt:spec:area`` (no layout yet)
    * - A6
      - Three figures were wrong: the ripple for 3 mV is 0.39 to 0.60 V, the RRL must remove 43.5
        to 49.5 dB, and the differential bandwidth is GBW / 241, so a plateau needs about 130 us
@@ -451,6 +521,153 @@ guard are built; A1, A2, A4 and A5 concern the ripple-reduction loop, which is n
        long, and the change over their last two pairs of chop periods is at most 65 ppm at every
        corner and 24 ppm over 40 samples (``doc/ia_tran.md``); the ripple of up to 98 mV over 40
        samples without the RRL is ``chopper_ia:spec:ripple_mc/schematic``
+
+Review of the ripple-reduction loop
+-----------------------------------
+
+The RRL adds an input common-mode hold to the plan, so its plan (``doc/rrl.md`` up to its results)
+had a review of its own by one reviewer who got only the specification and that plan. The reviewer
+worked the cases by hand and with runs of the RRL cell around a behavioural core. The plan then
+still returned the hold's current through two outputs swapped between the inputs, ran the
+demodulator on the overlapping phases PM1 and PM2 with nfet switches, and had Cs of 10 um and Cint
+of 37 um.
+
+.. list-table:: Findings of the review of the ripple-reduction loop
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The hold's two outputs each carry about 14 nA, and their mismatch (sigma 1.5 to 2 nA) is
+       integrated as a triangle when they are swapped at the chop rate. 4.4 nA gives 12.1 mV peak
+       to peak of ripple a core and about 27 uV of chopped offset over two cores.
+     - serious
+     - The hold returns one current into S, which the demodulator shares between the inputs.
+       That current is the inputs' leakage alone, so its square wave is small.
+     - ``chopper_ia:spec:ripple_mc`` on the schematic: the swapped outputs gave up to 6.4 mV over
+       40 samples (28 past 2 mV), the current into S at most 1.11 mV over 40 samples
+   * - L2
+     - While PM1 and PM2 overlap, IP and IN are joined, which multiplies the settled ripple by
+       1 + 2 tov Gsh / Cs: 5.5 mV peak to peak at ff_hot with 10 ns and a 3 mV offset.
+     - serious
+     - The demodulator runs on PH1 and PH2, the non-overlapping phases of CH1. Its dead time
+       withholds only the sense current of a few nA for 20 ns.
+     - ``tests/test_rrl_forced.py``: the ripple left at ff_hot with 3 mV fell from 2.7 to 0.56 mV
+       peak to peak (Cs of 14 um, Cint of 52 um); at most 0.80 mV at any corner now
+   * - L3
+     - An nfet switch at VREF with 1.2 V on its gate is in weak inversion at the cold corners (5 to
+       17 MOhm), and k fell to 0.14 to 0.21 at fs_cold.
+     - serious
+     - The demodulator's switches are transmission gates, using PH1B and PH2B of CH1.
+     - ``tests/test_rrl_forced.py``: k at least 0.34 at ss_cold and 0.39 at fs_cold, with 3 mV of
+       opposite sign in the two cores
+   * - L4
+     - The integrator's gain of about 100 leaves its output over its gain between the virtual
+       grounds, 1.0 mV peak to peak a core at tt for 3 mV, which follows each core's own offset.
+     - moderate
+     - Not changed. The term is in the residual budget of ``doc/rrl.md`` (at most 0.9 mV peak to
+       peak for 3 mV), and the ripple row holds over 40 samples with it.
+     - ``chopper_ia:spec:ripple_mc`` on the schematic (at most 1.11 mV over 40 samples)
+   * - L5
+     - With the clock held and RRL_EN high nothing sets the integrator's differential output, and
+       the correction reaches its range in about 0.3 ms, 4 to 6 mV at the core's input.
+     - moderate
+     - RRL_EN must be low whenever the clock is held (``doc/rrl.md``). No detector of a missing
+       clock is built, because the clock and RRL_EN come from the same controller outside the
+       block.
+     - ``core_offset`` and ``core_offset_mc`` hold RRL_EN low
+   * - L6
+     - The model's integrator offset reads low. With the load stack's composite gm the reviewer
+       finds 0.48 to 0.51 mV against padim's 0.454 mV.
+     - minor
+     - Not changed in the model, which takes the stack as one finger at four times the density.
+     - ``chopper_ia:spec:ripple_mc`` measures the residual with every mismatch term; padim's own
+       figure is not compared with a Monte Carlo run of the integrator alone
+   * - L7
+     - With RRL_EN low and a triangle at OUT, the current of Cs flows through the reset gates and
+       leaves 4.7 nA of correction at ss_cold (about 47 uV at the input).
+     - minor
+     - The reset also shorts the integrator's outputs together.
+     - ``tests/test_rrl_checks.py::test_ripple_without_rrl_against_hand``: with RRL_EN low and a
+       3 mV triangle the correction stays within 4.5 nA at every corner
+
+The reviewer found sound: VREF (0.547 to 0.674 V), the tails' headroom, the load stacks' headroom,
+the range (502 to 503 nA in a DC sweep), the standing draw of 246 to 250 nA at each folding node,
+k at tt and ss_hot, settling at the other corners, the common-mode loops without ringing in
+transients at four corners (no AC margin was run), the release from reset (at most 35 nA of kick),
+leakage of the off switches at the virtual grounds, the switch charge mismatch (about 0.06 mV) and
+the supply (2.2 to 2.4 uA a loop, about 37 uA in all).
+
+A second reviewer got only the specification and the plan as changed by these findings (the
+hold's current into S, the demodulator on PH1 and PH2 in transmission gates, Cs of 14 um and Cint
+of 52 um). The reviewer ran the RRL cell at every corner around a core replaced by an ideal output,
+and mismatch runs of its parts.
+
+.. list-table:: Findings of the second review of the ripple-reduction loop
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - padim centred its own k, which ngspice gives 15 to 21 % lower. With 3 mV at ss_cold and the
+       correction pair's Gm at 49 % of its value at balance, k comes to 0.25 to 0.27 in the
+       amplifier.
+     - moderate
+     - ``specs/rrl.toml`` sets the centre that Cint is chosen for at 0.6, above the window's middle,
+       which gave Cint of 48 um with Cs of 15 um.
+     - ``tests/test_rrl_forced.py::test_release_on_differential_offset``: with 3 mV of opposite
+       sign in the two cores, k is at least 0.34 (ss_cold); it was 0.26 with the window's middle
+   * - M2
+     - With the hold's current into S, each integrator sees +/-10 nA as a square wave in the 5 nA
+       test, and each core carries 8 to 13 mV peak to peak of ripple; only equal currents in both
+       cores cancel it at the differential output.
+     - moderate
+     - Not changed for the real leakage, which is 200 times smaller. Cs grew from 10 to 15 um, which
+       halves the effect at the same k. The test runs with the current in one core too.
+     - ``tests/test_rrl_checks.py::test_common_mode_with_current_into_integrator_inputs``: met with
+       both cores at every corner (at most 1.76 mV peak); with core 1 only it is a listed miss at
+       every corner
+   * - M3
+     - The hold needs 42 mV of input common mode at ss_hot to sink 10 nA, and its offset sigma of
+       about 4 mV leaves a 2 sigma sample past 50 mV.
+     - minor
+     - Not changed. Doubling the hold's gain brought the shift to 17.5 mV, but raised the ripple in
+       the 5 nA test at ff_cold from 2.9 to 3.9 mV peak to peak (1.95 mV peak, with Cs of 14 um and
+       Cint of 52 um), so the hold keeps half gain.
+     - the same test: at most 36.5 mV at ss_hot without mismatch
+   * - M4
+     - The integrator's offset from mismatch runs is 0.59 mV at sf_cold, against padim's 0.454 mV.
+     - minor
+     - The figure from the runs is quoted in ``doc/rrl.md``, and the gain term stays in the
+       residual's sum.
+     - ``chopper_ia:spec:ripple_mc`` on the schematic (at most 1.11 mV over 40 samples)
+   * - M5
+     - The correction pair's budget of 0.16 mV does not say whether it is a sigma or a 3 sigma
+       figure; as 3 sigma it fails.
+     - minor
+     - It is a sigma, beside the op-amp's 0.78 mV sigma, so the core's total stays within 0.8 mV
+       sigma (``doc/rrl.md``).
+     - ``tests/test_rrl_checks.py::test_correction_pair_mismatch_over_samples``: 109 uV sigma
+   * - M6
+     - With the clock held and RRL_EN high IN has no DC path, and the correction drifts to its range;
+       any testbench that holds the clock must hold RRL_EN low too.
+     - minor
+     - ``doc/rrl.md`` says so for every testbench, and ``netlist/core.spice`` describes the port.
+     - ``core_dc``, ``core_ac`` and ``ia_loop`` hold RRL_EN low
+
+The second reviewer found sound: the loop's sense and convergence, the range (504 to 506 nA at full
+steering, 450 nA at 107 to 146 mV of gate difference), the reset (FA and FB equal within 3 pA), the
+headroom of every tail, the integrator's gain (110 to 121), the common-mode loops after release
+(no ringing), the release kick (about 3 nA), the demodulator's timing against the clock, the
+leakage and switch charge at the virtual grounds, and the supply (2.26 to 2.35 uA a loop).
 
 Second simulation of the searched core
 --------------------------------------

@@ -80,6 +80,15 @@ def size(arguments):
     return 0
 
 
+def rrl(arguments):
+    from padim import rrl as ripple
+
+    command = "padim rrl " + shlex.quote(str(arguments.spec))
+    ripple.size(arguments.spec, arguments.out, arguments.tables, command, log=lambda line: print(line, flush=True),
+                workers=arguments.workers)
+    return 0
+
+
 def verify(arguments):
     from padim import verify as verifying
 
@@ -189,6 +198,14 @@ def main(argv=None):
     sizing.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
                         help="processes that share the search's gradients; the sizing does not depend on it")
     sizing.set_defaults(run=size)
+
+    loop = commands.add_parser("rrl", help="size the ripple-reduction loop of the committed core at every corner")
+    loop.add_argument("spec", type=Path, help="RRL spec file, such as specs/rrl.toml")
+    loop.add_argument("--out", type=Path, default=Path("sizing/rrl.toml"))
+    loop.add_argument("--tables", type=Path, default=Path("build/tables"))
+    loop.add_argument("--workers", type=int, default=2,
+                      help="threads that evaluate the core's corners; the sizing does not depend on it")
+    loop.set_defaults(run=rrl)
 
     floor = commands.add_parser("floors", help="print the supply floors of the class-AB output stage")
     floor.add_argument("spec", type=Path, help="spec file with [[floors]] variants, such as specs/classab.toml")

@@ -48,8 +48,9 @@ PASSIVES = {
 
 # The output chopper CH2 sits between the first-stage outputs A and B and the gates that they drive
 # in the op-amp: the mirror gates (MG, the diode connection) and the second stage's gate with Rz
-# (SG). Both are ports of their own, so that the core's schematic joins them to A and B through CH2
-PORTS = ("INP", "INN", "OUT", "IBIAS", "A", "B", "MG", "SG", "VDD", "VSS")
+# (SG). Both are ports of their own, so that the core's schematic joins them to A and B through CH2.
+# The folding nodes FA and FB are ports for the ripple-reduction loop's correction pair.
+PORTS = ("INP", "INN", "OUT", "IBIAS", "A", "B", "MG", "SG", "FA", "FB", "VDD", "VSS")
 CHOPPED_GATES = {"M6A": ("A", "MG"), "M6B": ("A", "MG"), "M7": ("B", "SG")}
 CHOPPED_PASSIVES = {"RZ": ("B", "SG")}
 
@@ -287,6 +288,7 @@ def netlist_lines(transistors, passives, command, sizing_path):
              "",
              "* MG (the mirror gates) and SG (the second stage's gate and Rz) are joined to the first-stage",
              "* outputs A and B by the output chopper; tie A to MG and B to SG for the op-amp unchopped.",
+             "* FA and FB are the folding nodes, where the ripple-reduction loop draws its correction.",
              "",
              f".subckt {SUBCIRCUIT} {' '.join(PORTS)}"]
     for device in transistors:

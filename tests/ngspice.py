@@ -5,15 +5,16 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from padim import kit
+from padim import kit, passives
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = kit.model_library()
 
 # Schematics of the core and of the amplifier, subcells first
 NETLIST = ROOT / "netlist"
-CORE_CELLS = [NETLIST / f"{name}.spice" for name in ("input_pair", "input_chopper", "core_opamp", "core")]
+CORE_CELLS = [NETLIST / f"{name}.spice" for name in ("input_pair", "input_chopper", "core_opamp", "rrl", "core")]
 AMPLIFIER_CELLS = CORE_CELLS + [NETLIST / f"{name}.spice" for name in ("feedback_array", "chopper_ia")]
+LIMITS = ROOT / "signoff" / "chopper_ia.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -58,16 +59,27 @@ def run_deck(text, name="deck", timeout=600):
     return figures
 
 
-def bench_deck(bench, cells, section="tt", temp=27, vdd=1.2, seeds=0, extra=()):
+def locked_corners():
+    """The sign-off corners of the locked limits, by name"""
+    return passives.locked_corners(LIMITS)
+
+
+def bench_deck(bench, cells, section="tt", temp=27, vdd=1.2, seeds=0, extra=(), corner=None):
     """A bench as the tests run it: kit models, cells and, with seeds, a mismatch loop
 
     With seeds > 0 the bench's control block runs once for each seed 1..seeds, with the
     kit's mismatch section, the same way that setseed and reset step through samples.
+    A locked corner, when given, sets the process with its own res and cap sections and the
+    temperature in place of section and temp.
     """
     lines = Path(bench).read_text().splitlines()
     title, body = lines[0], lines[1:]
-    section = f"{section}_mm" if seeds else section
-    head = [title, models(section), f".temp {temp}", f".param vdd={vdd}"]
+    if corner is not None:
+        temp = corner.temp
+        model_lines = "\n".join(kit.corner_section(corner.process, corner.res, corner.cap, mismatch=seeds > 0))
+    else:
+        model_lines = models(f"{section}_mm" if seeds else section)
+    head = [title, model_lines, f".temp {temp}", f".param vdd={vdd}"]
     head += [f".include {Path(cell).resolve()}" for cell in cells]
     head += list(extra)
     if seeds:

@@ -93,7 +93,7 @@ def without_cf(tmp_path_factory):
     """The bench and the cell with both Cf removed"""
     folder = tmp_path_factory.mktemp("ia_loop_no_cf")
     cell = bench_copy(folder, without(CELL.read_text(), "XCF1 ", "XCF2 "), "chopper_ia.spice")
-    cells = CELLS[:5] + [cell]
+    cells = [path for path in CELLS if path.stem != "chopper_ia"] + [cell]
     return run_bench(folder, without(BENCH.read_text(), "XCF1 ", "XCF2 "), cells, "ia_loop_no_cf"), folder, cells
 
 

@@ -76,7 +76,7 @@ def test_every_device_with_its_sizes_and_nothing_else(written):
     ports, found = instances(written[0])
     devices = transistors()
     print(f"  {len(found)} instances for {len(devices)} transistors and {len(passives())} passives")
-    assert ports == ["core_opamp", "INP", "INN", "OUT", "IBIAS", "A", "B", "MG", "SG", "VDD", "VSS"]
+    assert ports == ["core_opamp", "INP", "INN", "OUT", "IBIAS", "A", "B", "MG", "SG", "FA", "FB", "VDD", "VSS"]
 
     # Transistors outside the pair, one instance each
     expected = {"xpair"} | {f"X{name}" for name, entry in devices.items() if entry["group"] != "pair"}
@@ -139,7 +139,7 @@ def test_op_in_unity_gain_feedback(written):
 vdd vdd 0 {SUPPLY:g}
 ibias vdd ibias {IBIAS:g}
 vinp inp 0 {COMMON_MODE:g}
-x1 inp out out ibias a b a b vdd 0 core_opamp
+x1 inp out out ibias a b a b fa fb vdd 0 core_opamp
 rload out half {RLOAD:g}
 vhalf half 0 {COMMON_MODE:g}
 .control

@@ -15,7 +15,8 @@ the sign-off simulates on the extracted layout at every corner.
 | `input_pair` | the core's NMOS input pair, 48 fingers of 5 um / 1 um per device, common centroid, guard ring | drawn; DRC, LVS, extraction and its own rows pass |
 | `input_chopper` | CH1 of one core, four transmission gates of 40 um nfet and 40 um pfet | drawn; DRC, LVS, extraction and its own rows pass |
 | `feedback_array` | R2A, Rg and R2B in 36 units of `res_high_po` in one interdigitated row | drawn; DRC, LVS, extraction and its own rows pass |
-| `core` | CH1, the op-amp as padim sized it (`core_opamp`, written by `padim netlist`), CH2 at the first-stage outputs and the phase inverters | schematic only; `core_ac` and `core_dc` meet the locked rows on it (`doc/core_schematic.md`); not drawn yet |
+| `core` | CH1, the op-amp as padim sized it (`core_opamp`, written by `padim netlist`), CH2 at the first-stage outputs, the phase inverters and the RRL | schematic only; `core_ac` and `core_dc` meet the locked rows on it (`doc/core_schematic.md`); not drawn yet |
+| `rrl` | the ripple-reduction loop of one core: sense capacitor, demodulator, fully differential integrator with its common-mode loops, correction pair and reset, sized by `padim rrl` | schematic only; its tests run on the amplifier's schematic (`doc/rrl.md`, `doc/rrl_model.md`); not drawn yet |
 | `chopper_ia` | two cores, the feedback array, Cf across each R2 and the bias mirror | schematic only; `ia_loop` and `ia_tran` run on it with the chop clock (`doc/ia_loop.md`, `doc/ia_tran.md`, `doc/dead_time.md`); not drawn yet |
 
 ## The sizing tool
@@ -113,8 +114,8 @@ of each step. The step times on two cores, before and after the kit's sections r
 ## Chop clock
 
 Every chopped testbench takes its phases from `benches/chop_clock.inc`, XSPICE digital models of
-the same logic as `rtl/chop_clock.v`: PH1 and PH2 for CH1 with a dead time (20 ns nominal), and PM1
-and PM2 for CH2 and the RRL with an overlap (10 ns nominal), at 50 kHz. `make rtl-check` runs the
+the same logic as `rtl/chop_clock.v`: PH1 and PH2 for CH1 and the RRL's demodulator with a dead time
+(20 ns nominal), and PM1 and PM2 for CH2 with an overlap (10 ns nominal), at 50 kHz. `make rtl-check` runs the
 RTL's own testbench in Icarus, and `tests/test_chop_clock.py` also compares the XSPICE clock with
 the RTL edge by edge. The phases, the edge order and the measured figures are in `doc/chop_clock.md`.
 

@@ -1,9 +1,9 @@
 # Chop clock
 
 The chop clock makes the four phases that chop both cores of the amplifier. PH1 and PH2 drive the
-input chopper CH1 and never overlap, so CH1 never shorts its inputs. PM1 and PM2 drive the output
-chopper CH2 and the RRL demodulator and overlap at every change (make before break), so the bias
-current that CH2 routes always has a path. PM1 is high whenever PH1 is high, and PM2 whenever PH2
+input chopper CH1 and the RRL's demodulator and never overlap, so CH1 never shorts its inputs and
+the demodulator never joins the integrator's inputs. PM1 and PM2 drive the output chopper CH2 and
+overlap at every change (make before break), so the bias current that CH2 routes always has a path. PM1 is high whenever PH1 is high, and PM2 whenever PH2
 is high. The complements of the phases are made by inverters inside the core, not by the clock.
 
 The clock is written twice. `rtl/chop_clock.v` is the Verilog RTL, which Icarus runs in its own
@@ -16,10 +16,10 @@ chopped testbench includes. A test compares the two edge by edge.
 |---|---|---|
 | `clk` | input | master clock, 200 MHz (5 ns) for the default `DIVIDE` at 50 kHz |
 | `reset` | input | synchronous and active high, holds the phases in phase 2 |
-| `ph1` | output | CH1 passes IN1 to OUT1 and IN2 to OUT2 while high |
-| `ph2` | output | CH1 swaps the inputs while high |
-| `pm1` | output | CH2 and the demodulator in phase 1 while high |
-| `pm2` | output | CH2 and the demodulator in phase 2 while high |
+| `ph1` | output | CH1 passes IN1 to OUT1 and IN2 to OUT2, and the demodulator joins S to IP, while high |
+| `ph2` | output | CH1 swaps the inputs, and the demodulator joins S to IN, while high |
+| `pm1` | output | CH2 in phase 1 while high |
+| `pm2` | output | CH2 in phase 2 while high |
 
 The XSPICE include has no ports. It drives the nodes `ph1`, `ph2`, `pm1` and `pm2` of the deck
 from 0 to `{vdd}` with 1 ns edges through DAC bridges, and names every other node, instance, model

@@ -2,7 +2,8 @@
 
 The core of the amplifier (`netlist/core.spice`) is the op-amp that padim sized, written by
 `padim netlist sizing/core.toml` as `core_opamp`, between the input chopper CH1 and the output
-chopper CH2, with the inverters that make the complements of PH1 and PH2.
+chopper CH2, with the inverters that make the complements of PH1 and PH2, and the ripple-reduction
+loop (`rrl`, `doc/rrl.md`).
 
 | Port | Description |
 |---|---|
@@ -11,7 +12,7 @@ chopper CH2, with the inverters that make the complements of PH1 and PH2.
 | IBIAS | 1 uA reference current, sourced from VDD by the testbench |
 | PH1, PH2 | non-overlapping phases of CH1 |
 | PM1, PM2 | overlapping phases of CH2 |
-| RRL_EN | enable of the ripple-reduction loop, which is not built yet; nothing inside uses it |
+| RRL_EN | high runs the ripple-reduction loop (`netlist/rrl.spice`, `doc/rrl.md`); low resets it |
 | VDD, VSS | supply and ground |
 
 ## Choppers
@@ -25,7 +26,7 @@ included. CH2 switches gates and the compensation only, so it carries no bias cu
 
 | Part | Devices | Sizes |
 |---|---|---|
-| CH2 | four nfet switches (A to MG and B to SG on PM1, A to SG and B to MG on PM2) | 4 fingers of 5 um / 0.35 um each |
+| CH2 | four nfet switches (A to MG and B to SG on PM1, A to SG and B to MG on PM2) | 2 fingers of 5 um / 0.35 um each |
 | Phase inverters | PH1 to PH1B and PH2 to PH2B | nfet 1 um / 0.5 um, pfet 2 um / 1 um |
 
 The sizes are in `sizing/provisional.toml`. The switches' sources sit at 0.40 to 0.55 V, the
@@ -37,9 +38,11 @@ gave 79 and 147 kOhm there. A switch carries the current of the Miller capacitor
 Rz, and its junctions load the mirror's diode node. Ten fingers kept the switch below a fifth of
 Rz at every corner, but left 51.2 degrees of phase margin at ff_hot with 3 pF, below the locked
 52 degrees, because of the mirror pole. Four fingers (4.5 kOhm at ss -40 C, 7.9 kOhm at
-fs -40 C) leave 53.8 degrees there, and the gain margin with 0.5 pF at the cold corners stays
-within 0.5 dB of the ten fingers' (12.33 against 12.01 dB at ss_cold, 12.00 against 12.16 dB at
-fs_cold, `signoff sim` on the schematic).
+fs -40 C) left 53.8 degrees there without the RRL. The RRL's sense capacitor (0.40 pF from OUT
+into a virtual ground) and its draw from the folding nodes then took the margin to 51.7 degrees,
+so CH2 went down to two fingers (9.0 kOhm at ss -40 C, 15.7 kOhm at fs -40 C), which gives back
+about one degree at ff_hot with 3 pF and raises the gain margin at every corner that was run
+(ff_hot, ss_cold and fs_cold, with the padim sections).
 
 The inverters' pfets are 1 um long, because an off pfet of 0.35 um leaks about 0.7 uA per um at
 ff 125 C.
@@ -72,78 +75,83 @@ of the loop gain -v(out) / v(inn). `core_dc` prints the offset of the unity-gain
 within 0.01 dB and 0.01 degree at both loads, and holds `core_dc` to a planted 1 mV of both signs
 within 0.1 %.
 
-`signoff sim signoff/chopper_ia.toml core_ac --schematic --samples 0` and `... core_dc
---schematic` (2026-12-20) gave these figures on the schematic. The layout of the core does not
-exist yet, so the rows stand in `signoff/pending` with that reason.
+`signoff run signoff/chopper_ia.toml` (2026-12-21) simulated these figures on the schematic with
+the RRL reset and CH2 at two fingers. The layout of the core does not exist yet, so the rows stand
+in `signoff/pending` with that reason.
 
 | Row | Limit | Worst on the schematic |
 |---|---|---|
-| `core_gain` | at least 64 dB | 99.5 dB at ff_hot |
-| `phase_margin` | at least 52 degrees | 53.8 degrees at ff_hot with 3 pF |
-| `core_offset` | within +/- 3 mV | 1.3 uV at fs_cold |
-| `core_offset_mc` | mean +/- 3 sigma within +/- 3 mV | -2.35 to +2.20 mV, sigma 0.758 mV over 40 samples |
-| gain margin (printed, no row yet) | | 12.0 dB at fs_cold with 0.5 pF |
+| `core_gain` | at least 64 dB | 100.5 dB at ff_hot |
+| `phase_margin` | at least 52 degrees | 52.5 degrees at ff_hot with 3 pF |
+| `core_offset` | within +/- 3 mV | 4.7 uV at ss_cold |
+| `core_offset_mc` | mean +/- 3 sigma within +/- 3 mV | -2.27 to +2.08 mV, sigma 0.725 mV over 40 samples |
+| gain margin (printed, no row yet) | | 13.1 dB at ss_cold with 0.5 pF |
 
 ## Against the op-amp alone
 
 `doc/core_schematic.py` runs `core_ac` at every corner on four variants of the core: the op-amp
-alone, with CH1 and the inverters, with CH2, and the whole core. A part left out is a 1 mOhm
-resistor. The table below is its output of 2026-12-20 (`python doc/core_schematic.py --workers 4`).
-It loads each corner's sections through padim, so its figures differ from those of `signoff sim`
-by up to 0.6 degrees, because signoff starts ngspice with settings of its own.
+alone, with CH1 and the inverters, with CH2, and the whole core with the RRL. A part left out is a
+1 mOhm resistor, and in the first three variants the RRL is two ideal sinks of 0.25 uA at FA and FB,
+the draw that the sizing holds. The table below is its output of 2026-12-21
+(`python doc/core_schematic.py --workers 8`) with CH2 at two fingers. It loads each corner's
+sections through padim, so its figures can differ from those of `signoff sim` by up to 0.6 degrees,
+because signoff starts ngspice with settings of its own.
 
-| Corner | Load | Figure | Op-amp alone | With CH1 and the inverters | With CH2 | Core |
+| Corner | Load | Figure | Op-amp alone | With CH1 and the inverters | With CH2 | Core with the RRL |
 |---|---|---|---|---|---|---|
-| tt | 0.5pF | DC gain (dB) | 101.57 | 101.57 | 101.56 | 101.56 |
-| tt | 0.5pF | phase margin (deg) | 93.37 | 90.95 | 91.39 | 88.98 |
-| tt | 0.5pF | gain margin (dB) | 15.01 | 15.61 | 15.09 | 15.51 |
-| tt | 3pF | phase margin (deg) | 76.11 | 74.37 | 74.24 | 72.53 |
-| tt | 3pF | gain margin (dB) | 20.95 | 20.84 | 20.19 | 20.02 |
-| ss_cold | 0.5pF | DC gain (dB) | 102.21 | 102.21 | 102.20 | 102.20 |
-| ss_cold | 0.5pF | phase margin (deg) | 113.25 | 96.28 | 110.45 | 93.95 |
-| ss_cold | 0.5pF | gain margin (dB) | 10.22 | 13.30 | 10.11 | 12.45 |
-| ss_cold | 3pF | phase margin (deg) | 93.08 | 79.63 | 90.81 | 77.54 |
-| ss_cold | 3pF | gain margin (dB) | 16.67 | 15.32 | 15.94 | 14.10 |
-| ss_hot | 0.5pF | DC gain (dB) | 100.10 | 100.10 | 100.09 | 100.09 |
-| ss_hot | 0.5pF | phase margin (deg) | 95.00 | 93.00 | 93.28 | 91.28 |
-| ss_hot | 0.5pF | gain margin (dB) | 15.74 | 16.45 | 15.88 | 16.40 |
-| ss_hot | 3pF | phase margin (deg) | 79.55 | 78.03 | 77.88 | 76.37 |
-| ss_hot | 3pF | gain margin (dB) | 21.83 | 21.91 | 21.08 | 21.12 |
-| ff_cold | 0.5pF | DC gain (dB) | 101.80 | 101.79 | 101.79 | 101.79 |
-| ff_cold | 0.5pF | phase margin (deg) | 87.44 | 84.67 | 85.26 | 82.50 |
-| ff_cold | 0.5pF | gain margin (dB) | 15.14 | 15.66 | 15.12 | 15.45 |
-| ff_cold | 3pF | phase margin (deg) | 69.31 | 67.41 | 67.29 | 65.42 |
-| ff_cold | 3pF | gain margin (dB) | 20.76 | 20.50 | 19.86 | 19.53 |
-| ff_hot | 0.5pF | DC gain (dB) | 99.51 | 99.51 | 99.50 | 99.50 |
-| ff_hot | 0.5pF | phase margin (deg) | 72.31 | 70.16 | 70.40 | 68.26 |
-| ff_hot | 0.5pF | gain margin (dB) | 16.84 | 16.84 | 16.01 | 15.87 |
-| ff_hot | 3pF | phase margin (deg) | 56.96 | 55.57 | 55.15 | 53.78 |
-| ff_hot | 3pF | gain margin (dB) | 17.21 | 17.07 | 15.75 | 15.61 |
-| sf_cold | 0.5pF | DC gain (dB) | 102.60 | 102.60 | 102.59 | 102.59 |
-| sf_cold | 0.5pF | phase margin (deg) | 100.16 | 95.80 | 97.67 | 93.37 |
-| sf_cold | 0.5pF | gain margin (dB) | 12.98 | 13.40 | 13.33 | 13.48 |
-| sf_cold | 3pF | phase margin (deg) | 80.97 | 77.71 | 78.74 | 75.52 |
-| sf_cold | 3pF | gain margin (dB) | 19.03 | 18.04 | 18.54 | 17.38 |
-| fs_cold | 0.5pF | DC gain (dB) | 101.12 | 101.12 | 101.11 | 101.11 |
-| fs_cold | 0.5pF | phase margin (deg) | 103.17 | 100.19 | 100.87 | 97.91 |
-| fs_cold | 0.5pF | gain margin (dB) | 11.90 | 12.59 | 11.42 | 12.00 |
-| fs_cold | 3pF | phase margin (deg) | 83.90 | 81.92 | 81.83 | 79.89 |
-| fs_cold | 3pF | gain margin (dB) | 18.19 | 18.12 | 17.15 | 17.08 |
+| tt | 0.5pF | DC gain (dB) | 102.58 | 102.58 | 102.57 | 102.43 |
+| tt | 0.5pF | phase margin (deg) | 91.84 | 89.45 | 90.70 | 85.59 |
+| tt | 0.5pF | gain margin (dB) | 15.32 | 15.82 | 15.38 | 17.14 |
+| tt | 3pF | phase margin (deg) | 75.08 | 73.35 | 74.02 | 70.68 |
+| tt | 3pF | gain margin (dB) | 20.67 | 20.54 | 20.22 | 20.84 |
+| ss_cold | 0.5pF | DC gain (dB) | 103.21 | 103.21 | 103.20 | 103.05 |
+| ss_cold | 0.5pF | phase margin (deg) | 111.00 | 94.15 | 109.32 | 92.38 |
+| ss_cold | 0.5pF | gain margin (dB) | 10.58 | 13.48 | 10.49 | 13.24 |
+| ss_cold | 3pF | phase margin (deg) | 91.65 | 78.09 | 90.27 | 77.06 |
+| ss_cold | 3pF | gain margin (dB) | 16.46 | 15.13 | 15.98 | 14.62 |
+| ss_hot | 0.5pF | DC gain (dB) | 100.98 | 100.98 | 100.97 | 100.84 |
+| ss_hot | 0.5pF | phase margin (deg) | 93.59 | 91.62 | 92.59 | 87.84 |
+| ss_hot | 0.5pF | gain margin (dB) | 16.05 | 16.65 | 16.17 | 18.28 |
+| ss_hot | 3pF | phase margin (deg) | 78.56 | 77.06 | 77.60 | 74.25 |
+| ss_hot | 3pF | gain margin (dB) | 21.51 | 21.58 | 21.09 | 22.04 |
+| ff_cold | 0.5pF | DC gain (dB) | 103.07 | 103.07 | 103.07 | 102.93 |
+| ff_cold | 0.5pF | phase margin (deg) | 85.99 | 83.26 | 84.74 | 79.50 |
+| ff_cold | 0.5pF | gain margin (dB) | 15.37 | 15.81 | 15.37 | 16.88 |
+| ff_cold | 3pF | phase margin (deg) | 68.35 | 66.45 | 67.20 | 63.96 |
+| ff_cold | 3pF | gain margin (dB) | 20.42 | 20.14 | 19.89 | 20.27 |
+| ff_hot | 0.5pF | DC gain (dB) | 100.65 | 100.64 | 100.64 | 100.52 |
+| ff_hot | 0.5pF | phase margin (deg) | 71.31 | 69.19 | 70.23 | 65.78 |
+| ff_hot | 0.5pF | gain margin (dB) | 16.59 | 16.50 | 16.12 | 16.18 |
+| ff_hot | 3pF | phase margin (deg) | 56.27 | 54.89 | 55.25 | 52.52 |
+| ff_hot | 3pF | gain margin (dB) | 16.52 | 16.37 | 15.73 | 15.73 |
+| sf_cold | 0.5pF | DC gain (dB) | 103.52 | 103.52 | 103.51 | 103.36 |
+| sf_cold | 0.5pF | phase margin (deg) | 97.61 | 93.28 | 96.14 | 89.73 |
+| sf_cold | 0.5pF | gain margin (dB) | 13.53 | 13.86 | 13.84 | 14.60 |
+| sf_cold | 3pF | phase margin (deg) | 79.37 | 76.06 | 78.05 | 73.79 |
+| sf_cold | 3pF | gain margin (dB) | 18.79 | 17.82 | 18.55 | 17.85 |
+| fs_cold | 0.5pF | DC gain (dB) | 102.44 | 102.44 | 102.43 | 102.28 |
+| fs_cold | 0.5pF | phase margin (deg) | 101.75 | 98.81 | 100.27 | 94.29 |
+| fs_cold | 0.5pF | gain margin (dB) | 12.08 | 12.71 | 11.65 | 13.60 |
+| fs_cold | 3pF | phase margin (deg) | 82.96 | 81.00 | 81.65 | 78.01 |
+| fs_cold | 3pF | gain margin (dB) | 17.99 | 17.92 | 17.22 | 17.90 |
 
-Neither chopper moves the DC gain by more than 0.02 dB. CH1 costs 1.4 to 4.4 degrees of phase
-margin at every corner but ss_cold, where it costs 13 to 17 degrees, because each of its gates is
-near 16 kOhm there in series with the input pair's gates in the feedback path. The same resistance
-raises the gain margin with 0.5 pF at ss_cold from 10.2 to 13.3 dB. CH2 costs 1.7 to 2.8 degrees,
-from its junctions on the mirror's diode node. Together they cost 3.2 degrees at ff_hot with 3 pF,
-where the margin is least.
+Neither chopper moves the DC gain by more than 0.02 dB, and the RRL lowers it by 0.1 to 0.2 dB.
+CH1 costs 1.4 to 4.8 degrees of phase margin at every corner but ss_cold, where it costs 13 to 17
+degrees, because each of its gates is near 16 kOhm there in series with the input pair's gates in
+the feedback path. The same resistance raises the gain margin with 0.5 pF at ss_cold from 10.6 to
+13.5 dB. CH2 of two fingers costs about one degree, from its junctions on the mirror's diode node.
+The RRL costs 2 to 5 degrees more, most of it from Cs on OUT, and leaves 52.5 degrees at ff_hot
+with 3 pF, where the margin is least.
 
-padim's prediction of the op-amp alone, with `fold_draw` set to 0 as in this schematic (the RRL's
-correction pair is not built), gives DC gains within 0.2 dB of the op-amp alone above, and phase
+padim's prediction of the op-amp alone, with `fold_draw` set to 0 (as the schematic stood before
+the RRL was built), gives DC gains within 0.2 dB of the op-amp alone above, and phase
 margins 0.9 to 2.6 degrees higher, as in `doc/core_verify.md`. padim's model does not hold CH1,
 CH2 or the inverters, so the core's figures lie below its prediction by the amounts in the table.
 With the RRL's draw of 0.25 uA from each folding node, which the committed sizing holds, the model
 gives 0.6 degrees less at ff_hot with 3 pF.
 
-The offset sigma of the schematic at tt is 0.758 mV over 40 samples, against 0.752 mV that padim
-predicts for the op-amp alone without the draw; the choppers are held in one phase and add no
-mismatch of their own to this figure.
+The offset sigma of the schematic at tt was 0.758 mV over 40 samples before the RRL was built,
+against 0.752 mV that padim predicts for the op-amp alone without the draw. With the RRL (reset)
+and its draw it is 0.725 mV, against 0.689 mV for the op-amp with the draw and 0.695 mV with the
+correction pair's term (`sizing/rrl.toml`). The choppers are held in one phase and add no mismatch
+of their own to this figure.

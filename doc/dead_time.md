@@ -28,9 +28,11 @@ CH1 joins the bridge side to the feedback node at every change. A dead time of 5
 gain stay within the amounts above, the margin is 18 ns, and the overlap of CH2 stays inside the
 dead time with 5 ns on each side. The dead time stays at 20 ns.
 
-CH2 stays overlapping. Until the RRL is built, CH2 carries the Miller current of the core's offset
+CH2 stays overlapping. Without the RRL, CH2 carries the Miller current of the core's offset
 (82 nA in sample 26 at 50 kHz), and a gap in a chopper that carries current withholds charge
-(finding 4 of the design review). The study did not try a gap in CH2.
+(finding 4 of the design review). The study did not try a gap in CH2. It ran before the RRL was
+built and was not repeated with it; the RRL's demodulator later took the non-overlapping phases of
+CH1 (`doc/rrl.md`).
 
 The chop frequency stays at 50 kHz. At 100 kHz the ripple halves (from 98.7 to 49.9 mV in sample
 26), but it still lies 25 times above the 2 mV row, so the RRL is needed at either frequency. The

@@ -3,8 +3,8 @@
 `benches/ia_tran.sp` runs the amplifier (`netlist/chopper_ia.spice`) with the chop clock of
 `benches/chop_clock.inc` and prints the figures of the locked rows `gain`, `chopped_offset`,
 `supply_current`, `cmrr` and `ripple`. The bridge is two 350 Ohm gauges on each side, so each
-input sees 175 Ohm from VDD/2 +/- vd/2, and each output carries 3 pF. RRL_EN rises at 1 us, but
-the ripple-reduction loop is not built yet, so nothing in the core uses it.
+input sees 175 Ohm from VDD/2 +/- vd/2, and each output carries 3 pF. RRL_EN rises at 1 us, and the
+ripple-reduction loops settle within 11 chop periods (`doc/rrl.md`), well inside the zero plateau.
 
 | Time (us) | Input | Figures from the last two chop periods |
 |---|---|---|
@@ -25,8 +25,14 @@ pairs of chop periods of each differential plateau, as a share of its step.
 
 ## Figures on the schematic
 
-From `signoff sim signoff/chopper_ia.toml ia_tran --schematic` on 2026-12-20 (the 1500 us bench), at
-every corner and over the 40 mismatch samples at tt:
+With the RRL, `signoff run signoff/chopper_ia.toml` (2026-12-21) gives a gain of 239.53 to 240.16 at
+the corners and 239.52 to 240.49 over 40 samples, a chopped offset of -9.05 to +8.90 uV (mean
++/- 3 sigma), a ripple of at most 1.11 mV in every sample, a CMRR of at least 110.5 dB over the
+samples and a supply of at most 40.5 uA (`doc/rrl.md`). One run takes 45.9 s on one core, against
+16.3 s without the RRL.
+
+Before the RRL was built, `signoff sim signoff/chopper_ia.toml ia_tran --schematic` on 2026-12-20
+(the 1500 us bench) gave these figures at every corner and over the 40 mismatch samples at tt:
 
 | Corner | Gain | Offset (uV) | CMRR (dB) | Supply (uA) | Settled +vd, -vd (ppm) |
 |---|---|---|---|---|---|
