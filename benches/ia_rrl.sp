@@ -5,6 +5,8 @@ Amplifier with the ripple-reduction loop released from reset at zero input
 * integrators by editing copies of the cells; this deck measures. Each chop period from the first
 * change into phase 1 after the release (105 us) gives one line of figures:
 *   ripple_pp_mv      peak-to-peak differential output
+*   output_mv         differential output, the period's average
+*   high_v, low_v     highest and lowest of both outputs
 *   common_pp_mv      peak-to-peak of the outputs' common mode
 *   correction1_na    XX1 less XX2 of core 1's correction pair, the period's average (core 2 likewise)
 *   integrator1_mv    OP less ON of core 1's integrator, the period's average
@@ -31,7 +33,7 @@ save v(outp) v(outn) i(vsup)
 + v(xdut.xa1.xrrl.op) v(xdut.xa1.xrrl.on) v(xdut.xa1.xrrl.ip) v(xdut.xa1.xrrl.in) v(xdut.xa1.xrrl.vref)
 + v(xdut.xa2.xrrl.op) v(xdut.xa2.xrrl.on) v(xdut.xa2.xrrl.ip) v(xdut.xa2.xrrl.in) v(xdut.xa2.xrrl.vref)
 let stop = start + periods * period
-tran 10n $&stop 0 50n
+tran 10n $&stop 0 200n
 
 * Traces
 let vout = v(outp) - v(outn)
@@ -53,6 +55,11 @@ while n < periods
   let last = first + period
   meas tran pp_out pp vout from=$&first to=$&last
   meas tran pp_common pp vcommon from=$&first to=$&last
+  meas tran mean_out avg vout from=$&first to=$&last
+  meas tran high_p max v(outp) from=$&first to=$&last
+  meas tran high_n max v(outn) from=$&first to=$&last
+  meas tran low_p min v(outp) from=$&first to=$&last
+  meas tran low_n min v(outn) from=$&first to=$&last
   meas tran mean_c1 avg correction1 from=$&first to=$&last
   meas tran mean_c2 avg correction2 from=$&first to=$&last
   meas tran mean_i1 avg integrator1 from=$&first to=$&last
@@ -63,6 +70,9 @@ while n < periods
   meas tran mean_ocm2 avg output_cm2 from=$&first to=$&last
   let ripple_pp_mv = pp_out * 1e3
   let common_pp_mv = pp_common * 1e3
+  let output_mv = mean_out * 1e3
+  let high_v = max(high_p, high_n)
+  let low_v = min(low_p, low_n)
   let correction1_na = mean_c1 * 1e9
   let correction2_na = mean_c2 * 1e9
   let integrator1_mv = mean_i1 * 1e3
@@ -73,6 +83,9 @@ while n < periods
   let output_cm2_mv = mean_ocm2 * 1e3
   echo "ripple_pp_mv = $&ripple_pp_mv"
   echo "common_pp_mv = $&common_pp_mv"
+  echo "output_mv = $&output_mv"
+  echo "high_v = $&high_v"
+  echo "low_v = $&low_v"
   echo "correction1_na = $&correction1_na"
   echo "correction2_na = $&correction2_na"
   echo "integrator1_mv = $&integrator1_mv"

@@ -130,8 +130,8 @@ runs, hand values and planted faults. Every other part is named by its pending k
        listed and the design is not changed to catch it.
      - ``tests/test_w_cut.py`` on the amplifier's schematic: the cut gives about 12 mV, the RRL
        corrects up to its range, and the triangle left (about 0.15 V a side) stays inside the
-       swing, so no output clips at any corner, and the chopped offset passes the 20 uV row at six
-       corners (at most 19.1 uV) and fails it only at fs_cold (27.2 uV). Both are listed misses
+       swing, so no output clips at any corner, and the chopped offset passes the 20 uV row at five
+       corners (at most 17.4 uV) and fails it only at ss_cold (22.1 uV) and fs_cold (33.3 uV). Both are listed misses
        of the test, and the design is not changed. The ripple (232 to 274 mV against 2 mV) fails at
        every corner. The fault entries are ``unbuilt:fault:input_w_cut``
    * - 10
@@ -347,7 +347,7 @@ Its findings are entered here as the parts that they guard are built.
        tail's headroom at fs -40 C and raises the pair's noise by about 19 %.
      - serious
      - Each search variable of a device group is its current density at the sizing corner,
-       bounded by the ID/W range that every corner's table reaches between a |VGS| of 0.05 and
+       bounded by the ID/W range that every corner's table reaches between a VGS magnitude of 0.05 and
        1.1 V; its gm/ID at each corner follows from the lookup. The pair stays as drawn at its
        budgeted 3 uA.
      - ``tests/test_search.py::test_budgeted_pair_within_every_corners_density``: the budgeted

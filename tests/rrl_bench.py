@@ -113,9 +113,9 @@ def loop_gains(ripples, floor_share=10.0):
     return gains
 
 
-def release(corner, offsets=None, leak=None, periods=None, edits=(), leak_cores=("xa1", "xa2")):
+def release(corner, offsets=None, leak=None, periods=None, edits=(), leak_cores=("xa1", "xa2"), cut_width=None):
     """Run the release bench on a planted amplifier; the figures by name, one value a period"""
-    cells, top = variant(offsets=offsets, leak=leak, leak_cores=leak_cores)
+    cells, top = variant(offsets=offsets, leak=leak, leak_cores=leak_cores, cut_width=cut_width)
     edits = list(edits) + ([] if periods is None else [("let periods = 22", f"let periods = {periods}")])
     figures = run_deck(planted_deck(BENCH, corner, cells, top, edits), f"ia_rrl_{corner}")
     lengths = {name: len(values) for name, values in figures.items() if name != "supply_ua"}

@@ -127,7 +127,8 @@ The RRL tests run the bench `benches/ia_rrl.sp` on the amplifier's schematic wit
 of `ia_tran`. RRL_EN rises at 100 us, once the amplifier has settled from its operating point,
 and the figures are taken for each of 22 chop periods from 105 us. A source in series with the
 gate of M1A forces a core offset. The figures below are from `pytest tests/test_rrl_forced.py
-tests/test_rrl_checks.py tests/test_w_cut.py` on this schematic.
+tests/test_rrl_checks.py tests/test_w_cut.py` on this schematic (the forced-offset figures with a
+50 ns step limit, which gives the same figures to three digits as the 200 ns of the bench).
 
 ### Forced offset
 
@@ -182,24 +183,27 @@ correction, referred by gm1, has a sigma of 109 uV, against padim's 92 uV and th
 ### The W-cut case
 
 One input device of core 1 with 3.5 um fingers (W cut by 30 %) gives about 12 mV of core offset,
-past the RRL's range. `tests/test_w_cut.py` runs `ia_tran` on it at every corner.
+past the RRL's range. `tests/test_w_cut.py` runs the release bench on it at every corner and takes
+the chopped offset from the differential output over the last two periods, over a gain of 240.
 
-| Corner | Chopped offset (uV) | Ripple (mV) | Outputs over 300 to 400 us (V) |
+| Corner | Chopped offset (uV) | Ripple, half of peak to peak (mV) | Outputs over the last five periods (V) |
 |---|---|---|---|
-| tt | +11.0 | 263.2 | 0.455 to 0.740 |
-| ss_cold | +19.1 | 236.2 | 0.472 to 0.727 |
-| ss_hot | -0.3 | 237.6 | 0.464 to 0.729 |
-| ff_cold | +15.6 | 272.6 | 0.453 to 0.744 |
-| ff_hot | +1.1 | 267.4 | 0.450 to 0.746 |
-| sf_cold | +9.8 | 232.3 | 0.471 to 0.724 |
-| fs_cold | +27.2 | 273.8 | 0.455 to 0.748 |
+| tt | +16.1 | 263.2 | 0.455 to 0.741 |
+| ss_cold | +22.1 | 236.0 | 0.472 to 0.727 |
+| ss_hot | +2.2 | 237.6 | 0.464 to 0.729 |
+| ff_cold | +17.4 | 272.6 | 0.453 to 0.744 |
+| ff_hot | +3.9 | 267.3 | 0.450 to 0.746 |
+| sf_cold | +14.0 | 231.8 | 0.472 to 0.724 |
+| fs_cold | +33.3 | 273.7 | 0.455 to 0.748 |
 
 The plan expected the output to clip and the chopped offset to move far past 20 uV. Neither
 happens on the schematic. The RRL takes out up to its range, and the rest leaves a triangle of
 about 0.15 V a side around the common mode, which stays inside the swing, while the chopper
-removes the static offset. The chopped offset row catches the cut only at fs_cold. The ripple
-catches it at every corner. Both misses stay listed in `tests/test_w_cut.py`, and the design is
-not changed to catch the fault.
+removes most of the static offset. The chopped offset row catches the cut only at ss_cold and
+fs_cold. The ripple catches it at every corner. Both misses stay listed in `tests/test_w_cut.py`,
+and the design is not changed to catch the fault. `ia_tran` itself, run on the cut at every corner
+while the design was settled, gave +11.0 uV at tt and +19.1 uV at ss_cold, so the residue depends on
+the timing of the bench and lies close to the row at the cold corners.
 
 ### The amplifier's rows
 
@@ -223,5 +227,6 @@ degrees to the RRL's load and CH2's change (`doc/core_schematic.md`).
 
 One `ia_tran` run at tt on one core took 45.9 s with the RRL and 16.3 s with its draw as two ideal
 sinks instead (2026-12-21, on this machine), so the RRL adds about 30 s, 2.8 times, to every run.
-The forced-offset bench runs 545 us and takes about 15 s. The CI budget (`doc/ci_budget.md`)
+The release bench runs 545 us with a 200 ns step limit and takes about 13 s; with 50 ns it gave the
+same figures to three digits in 21.5 s. The CI budget (`doc/ci_budget.md`)
 counts 47 runs of `ia_tran` in `signoff run` and the RRL tests.
