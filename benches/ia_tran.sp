@@ -28,7 +28,7 @@ cloadn outn 0 {cload}
 
 .control
 set num_threads=1
-tran 10n 1500u 0 50n
+tran 10n 1500u 0 100n
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let vcommon = (v(inp) + v(inn)) / 2

@@ -117,8 +117,9 @@ runs, hand values and planted faults. Every other part is named by its pending k
        the schematic alike. The CI plan counts the rebuilds and ``ia_noise``, and one extracted
        run of ``ia_tran`` and of ``ia_noise`` is timed before the plateau lengths are fixed.
      - The per-step times that ``.ci/run`` prints (``doc/ci_budget.md``); one schematic run of
-       ``ia_tran`` (1300 us) takes 15 to 19 s on one core, and the extracted run, estimated from the cells
-       drawn so far, 120 to 170 s (``doc/ia_tran.md``), which the budget does not hold
+       ``ia_tran`` (1500 us) takes 16.3 s on one core without the RRL and 45.9 s with it
+       (``doc/rrl.md``), and the extracted run, estimated from the cells drawn so far, several times
+       more (``doc/ia_tran.md``), which the budget does not hold
        (``unbuilt:budget:ia_tran_extracted``)
    * - 9
      - The input W-cut fault might never fail the chopped offset row, because an ideal chopper

@@ -1,5 +1,7 @@
 """Amplifier transient: gain, offset and CMRR against hand values"""
 
+import functools
+
 import pytest
 
 from ngspice import AMPLIFIER_CELLS as CELLS
@@ -36,8 +38,14 @@ def wheatstone(imbalance, side):
 
 # Gain against 1 + 2 R2 / Rg and the core's loop gain
 
+@functools.lru_cache(maxsize=None)
+def plain_run():
+    """The bench as it stands, run once for every test of this file that reads it"""
+    return run_deck(tran_deck(), "ia_tran")
+
+
 def test_gain_against_resistor_ratio_and_loop_gain():
-    figures = run_deck(tran_deck(), "ia_tran")
+    figures = plain_run()
     core = run_deck(bench_deck(AC_BENCH, CORE_CELLS), "core_ac")
     loop = 10 ** (core["dc_gain_db"][0] / 20)
 
@@ -56,7 +64,7 @@ def test_gain_against_resistor_ratio_and_loop_gain():
 
 @pytest.mark.parametrize("planted_uv", [50.0, -50.0])
 def test_offset_reads_planted_input_offset(planted_uv):
-    plain = run_deck(tran_deck(), "ia_tran")["offset_uv"][0]
+    plain = plain_run()["offset_uv"][0]
     shifted = run_deck(tran_deck([(BRIDGE[2], f"vplant plant bridge_p dc {planted_uv * 1e-6!r}\nrp plant inp 175")]),
                        "ia_tran_planted")["offset_uv"][0]
     print(f"  {planted_uv:+g} uV in series with INP: offset {plain:+.4f} uV without, {shifted:+.4f} uV with it")

@@ -61,6 +61,38 @@ The commit before the test workers and the longer zero plateau (81f5db9), run th
 schematic take 15 to 19 s each on one core. An extracted run is estimated at 120 to 170 s, which
 the budget cannot hold (`doc/ia_tran.md`).
 
+## With the ripple-reduction loop
+
+The RRL put 64 transistors and five MiM capacitors into each core, so every run of `ia_tran` took
+45.9 s on one core at its step limit of 50 ns, against 16.3 s before (`doc/rrl.md`), and its tests
+added 49 runs of the release bench, 21 of the range and common-mode cases, the reset checks and
+the W-cut case at every corner. A fresh clone of main at b69be38 (the RRL with its tests, `ia_tran`
+at 50 ns), run the same way on 2026-12-21 while another CI run used two more cores for its first
+17 minutes:
+
+| Step | Time |
+|---|---|
+| setup | 37 s |
+| test: 28 tables and the passives | 221 s |
+| test: pytest on two workers (661 passed, 25 xfailed) | 1108 s |
+| test, whole step | 1333 s |
+| pelgrom | 49 s |
+| sizing | 173 s |
+| netlist and rrl | 15 s |
+| verify (core) | 34 s |
+| classab (verify) | 46 s |
+| Project's own steps | 1687 s (28.1 min) |
+| layout and checks | 3 s |
+| signoff | 1528 s |
+| Total | 3218 s (53.6 min) |
+
+That run ended within the hour but left 6.4 minutes to spare, not 10, and the project's own steps
+took 28 minutes, not 12. `ia_tran` now holds a step limit of 100 ns, which takes a run to 31 s and
+moves no figure by more than the amounts in `doc/ia_tran.md`, and its tests read one plain run
+twice instead of running it three times. The project's own steps stay over their 12 minutes, mostly
+because of the RRL's tests, which every corner of the issue asks for; `unbuilt:budget:own_steps`
+holds that in `signoff/pending`.
+
 ## What changed
 
 Every deck that padim and the tests write now loads the kit's corner as the section's own `.param`

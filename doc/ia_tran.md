@@ -13,7 +13,10 @@ ripple-reduction loops settle within 11 chop periods (`doc/rrl.md`), well inside
 | 700 to 1100 | +vd (2 mV) | the +vd level of `gain` |
 | 1100 to 1500 | -vd | `gain`, the output step over the measured input step |
 
-Every figure is an average over whole chop periods (40 us, two periods at 50 kHz). The
+Every figure is an average over whole chop periods (40 us, two periods at 50 kHz). The transient
+holds a step limit of 100 ns. With the RRL in, 50 ns took 44 s a run on one core against 31 s, and
+moved no figure of tt or of one mismatch sample by more than 0.004 uV of offset, 0.3 % of ripple or
+0.6 dB of a CMRR near 120 dB. The
 differential loop has a bandwidth of GBW / 241, 4.3 kHz at ss_hot with the searched core, so a
 differential step settles with a time constant of about 37 us there. The differential plateaus are
 400 us long and the common-mode one 300 us, because a CMRR figure is a differential response too.
@@ -25,9 +28,9 @@ pairs of chop periods of each differential plateau, as a share of its step.
 
 ## Figures on the schematic
 
-With the RRL, `signoff run signoff/chopper_ia.toml` (2026-12-21) gives a gain of 239.53 to 240.16 at
-the corners and 239.52 to 240.49 over 40 samples, a chopped offset of -9.05 to +8.90 uV (mean
-+/- 3 sigma), a ripple of at most 1.11 mV in every sample, a CMRR of at least 110.5 dB over the
+With the RRL, `signoff run signoff/chopper_ia.toml` (2026-12-21) gives a gain of 239.53 to 240.17 at
+the corners and 239.52 to 240.49 over 40 samples, a chopped offset of -9.05 to +8.89 uV (mean
++/- 3 sigma), a ripple of at most 1.11 mV in every sample, a CMRR of at least 108.6 dB over the
 samples and a supply of at most 40.5 uA (`doc/rrl.md`). One run takes 45.9 s on one core, against
 16.3 s without the RRL.
 

@@ -79,7 +79,7 @@ current were tried on the schematic and dropped:
   current of about 14 nA, and their mismatch is integrated as a triangle. Over 40 mismatch
   samples of `ia_tran` the ripple reached 6.4 mV, and 28 samples exceeded 2 mV;
 - two fixed outputs, one into each input, whose mismatch is a DC difference that the loop cancels
-  only with a residual triangle of dI T / (2 Cs), 12 mV peak to peak for 0.5 nA.
+  only with a residual triangle of dI T / (2 Cs), about 11 mV peak to peak for 0.5 nA.
 
 ## Loop gain
 
@@ -208,14 +208,14 @@ the timing of the bench and lies close to the row at the cold corners.
 ### The amplifier's rows
 
 `signoff run signoff/chopper_ia.toml` simulates the locked rows on the schematic while the cells
-are not drawn (2026-12-21, this schematic):
+are not drawn (2026-12-21, this schematic, `ia_tran` at its 100 ns step limit):
 
 | Row | Limit | Schematic with the RRL | Schematic without the RRL |
 |---|---|---|---|
-| `gain`, `gain_mc` | 237.6 to 242.4 | 239.53 to 240.16 at the corners, 239.52 to 240.49 over 40 samples | 239.15 to 239.91, 239.22 to 240.04 |
-| `chopped_offset_mc` | mean +/- 3 sigma within +/- 20 uV | -9.05 to +8.90 uV | -37.2 to +30.8 uV |
+| `gain`, `gain_mc` | 237.6 to 242.4 | 239.53 to 240.17 at the corners, 239.52 to 240.49 over 40 samples | 239.15 to 239.91, 239.22 to 240.04 |
+| `chopped_offset_mc` | mean +/- 3 sigma within +/- 20 uV | -9.05 to +8.89 uV | -37.2 to +30.8 uV |
 | `ripple_mc` | at most 2 mV in every sample | at most 1.11 mV (sample 33) | up to 98.4 mV, 38 samples past 2 mV |
-| `cmrr_mc` (stretch) | at least 100 dB | at least 110.5 dB | 97.1 dB in one sample |
+| `cmrr_mc` (stretch) | at least 100 dB | at least 108.6 dB | 97.1 dB in one sample |
 | `supply_current` | at most 50 uA | at most 40.49 uA (ff_hot), 38.94 uA over 40 samples | at most 35.4 uA |
 | `phase_margin` | at least 52 degrees | 52.5 degrees at ff_hot with 3 pF | 53.8 degrees |
 
@@ -226,7 +226,9 @@ degrees to the RRL's load and CH2's change (`doc/core_schematic.md`).
 ## Run time
 
 One `ia_tran` run at tt on one core took 45.9 s with the RRL and 16.3 s with its draw as two ideal
-sinks instead (2026-12-21, on this machine), so the RRL adds about 30 s, 2.8 times, to every run.
+sinks instead (2026-12-21, on this machine, with the step limit of 50 ns that the bench then held),
+so the RRL adds about 30 s, 2.8 times, to every run. With the bench's present 100 ns a run takes
+31 s (`doc/ia_tran.md`).
 The release bench runs 545 us with a 200 ns step limit and takes about 13 s; with 50 ns it gave the
 same figures to three digits in 21.5 s. The CI budget (`doc/ci_budget.md`)
 counts 47 runs of `ia_tran` in `signoff run` and the RRL tests.
