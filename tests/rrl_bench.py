@@ -3,7 +3,6 @@
 from ngspice import AMPLIFIER_CELLS, CORE_CELLS, NETLIST, ROOT, bench_deck, locked_corners, run_deck
 
 BENCH = ROOT / "benches" / "ia_rrl.sp"
-TRAN_BENCH = ROOT / "benches" / "ia_tran.sp"
 DC_BENCH = ROOT / "benches" / "core_dc.sp"
 CORNERS = locked_corners()
 FCHOP = 50e3
