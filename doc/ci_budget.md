@@ -87,11 +87,27 @@ at 50 ns), run the same way on 2026-12-21 while another CI run used two more cor
 | Total | 3218 s (53.6 min) |
 
 That run ended within the hour but left 6.4 minutes to spare, not 10, and the project's own steps
-took 28 minutes, not 12. `ia_tran` now holds a step limit of 100 ns, which takes a run to 31 s and
+took 28 minutes, not 12. `ia_tran` then took a step limit of 100 ns, which takes a run to 31 s and
 moves no figure by more than the amounts in `doc/ia_tran.md`, and its tests read one plain run
-twice instead of running it three times. The project's own steps stay over their 12 minutes, mostly
-because of the RRL's tests, which every corner of the issue asks for; `unbuilt:budget:own_steps`
-holds that in `signoff/pending`.
+twice instead of running it three times. A fresh clone of main at 5982a3b, run the same way on
+2026-12-21 with nothing else on the machine:
+
+| Step | Time |
+|---|---|
+| setup | 22 s |
+| test, whole step (pytest 735 s on two workers, 661 passed, 25 xfailed) | 899 s |
+| pelgrom | 46 s |
+| sizing | 172 s |
+| netlist and rrl | 13 s |
+| verify (core) | 33 s |
+| classab (verify) | 42 s |
+| Project's own steps | 1227 s (20.5 min) |
+| layout and checks | 3 s |
+| signoff | 943 s |
+| Total | 2173 s (36.2 min) |
+
+The project's own steps stay over their 12 minutes, mostly because of the RRL's tests, which the
+issue asks for at every corner; `unbuilt:budget:own_steps` holds that in `signoff/pending`.
 
 ## What changed
 
