@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 HOST_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := input_pair input_chopper feedback_array
+CELLS := input_pair input_chopper feedback_array opamp_p opamp_n compensation output_chopper rrl
 
 .PHONY: all setup layout checks run test tables tables-ci passives pelgrom pelgrom-check sizing sizing-check verify-check \
 	netlist netlist-check rtl-check sizing-classab sizing-classab-check verify-classab floors plots clean
@@ -16,7 +16,10 @@ all: layout
 # Layouts from their Magic generators
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/paint.tcl layout/sizes.tcl sizing/provisional.toml
+LAYOUT_SOURCES := layout/paint.tcl layout/sizes.tcl layout/rows.tcl layout/passives.tcl \
+	sizing/provisional.toml sizing/core_cells.toml sizing/rrl.toml
+
+build/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
 	mkdir -p build/gds build/mag
 	$(MAGIC) $< </dev/null >build/mag/$*.log 2>&1 || (tail -n 30 build/mag/$*.log; exit 1)
 	test -s $@
@@ -127,6 +130,10 @@ checks: setup layout
 	$(PYTHON) checks/matching.py centroid build/gds/input_pair.gds --cell input_pair --pair G1 G2
 	$(PYTHON) checks/matching.py interdigitation build/gds/feedback_array.gds --cell feedback_array \
 		--series R2A OUT1 FB1 --series R2B OUT2 FB2 --parallel Rg FB1 FB2
+	$(PYTHON) checks/matching.py dummies build/gds/opamp_p.gds --cell opamp_p --pair FA FB --by drain --gate PB
+	$(PYTHON) checks/matching.py centroid build/gds/opamp_p.gds --cell opamp_p --pair FA FB --by drain --gate PB
+	$(PYTHON) checks/matching.py dummies build/gds/opamp_n.gds --cell opamp_n --pair XA XB --by drain --gate MG
+	$(PYTHON) checks/matching.py centroid build/gds/opamp_n.gds --cell opamp_n --pair XA XB --by drain --gate MG
 
 # Main job: build the cells, run the own checks and sign off
 run: checks

@@ -91,10 +91,11 @@ class Connectivity:
     """Nets of a flat cell from the p+ tap, poly and the metal stack, named by their labels
 
     A poly resistor's body (poly under the resistor marker) is left out of the poly conductor,
-    so that its two heads stay on their own nets.
+    so that its two heads stay on their own nets. With source_drain, the diffusion beside the
+    gates (diff less poly) joins li1 through licon as well.
     """
 
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, source_drain=False):
         self.layout = layout
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
@@ -134,6 +135,15 @@ class Connectivity:
         self.l2n.connect(self.poly, poly_texts)
         self.labels.append(poly_texts)
 
+        # Attach the source and drain strips only where asked, so that the nets seen by the
+        # other checks stay exactly as they were
+        self.source_drain = None
+        if source_drain:
+            self.source_drain = self.diff - self.poly_drawn
+            self.l2n.register(self.source_drain, "source_drain")
+            self.l2n.connect(self.source_drain)
+            self.l2n.connect(self.source_drain, self.conductors["licon"])
+
         self.l2n.extract_netlist()
         circuit = self.l2n.netlist().circuit_by_name(cell.name)
         self.nets = list(circuit.each_net()) if circuit else []
@@ -163,6 +173,14 @@ class Connectivity:
     def poly_net(self, polygon):
         """The net of the poly conductor under a polygon, or None where there is no poly"""
         return self.l2n.probe_net(self.poly, inner_point(polygon))
+
+    def source_drain_net(self, polygon):
+        """The net of the source/drain strip under a polygon, or None where there is none"""
+        return self.l2n.probe_net(self.source_drain, inner_point(polygon))
+
+    def all_label_names(self):
+        """Every label string of the cell on a layer that names a net"""
+        return {text.string for texts in self.labels for text in texts.each()}
 
     def net_name(self, net):
         """A net's labels joined, or 'unlabelled'"""

@@ -7,7 +7,7 @@ import traceback
 
 import klayout.db as db
 
-from layout_nets import CheckFailure, Connectivity, load_cell, log, plural, um, where
+from layout_nets import CheckFailure, Connectivity, describe, load_cell, log, plural, um, where
 
 # Largest distance between the centroids of matched devices or resistor groups, in um
 CENTROID_TOLERANCE_UM = 0.05
@@ -17,6 +17,9 @@ AREA_TOLERANCE = 0.001
 
 # Letters of the row printout
 DUMMY_LETTER = "d"
+
+# Sides of a gate along its row
+SIDES = ("left", "right")
 
 
 def fail_in(cell_name, row, message):
@@ -44,12 +47,13 @@ def rows_of(layout, items):
 # Transistor rows of a matched pair
 class Gate:
 
-    def __init__(self, layout, polygon, device, net_names):
+    def __init__(self, layout, polygon, device, net_names, strips=None):
         self.polygon = polygon
         self.box = polygon.bbox()
         self.area = polygon.area() * layout.dbu ** 2
         self.device = device
         self.net_names = net_names
+        self.strips = strips
         self.x = um(layout, self.box.center().x)
         self.y = um(layout, self.box.center().y)
 
@@ -57,29 +61,113 @@ class Gate:
         return str(devices.index(self.device) + 1) if self.device else DUMMY_LETTER
 
     def describe(self):
-        net = ", ".join(sorted(self.net_names)) if self.net_names else "unlabelled"
-        kind = "device " + self.device if self.device else "gate net " + net
+        if self.device:
+            return "gate at x = %.3f um (device %s)" % (self.x, self.device)
+        kind = "gate net " + describe(self.net_names)
+        if self.strips is not None:
+            kind += ", " + strip_text(self.strips)
         return "gate at x = %.3f um (%s)" % (self.x, kind)
 
 
-def pair_rows(path, cell_name, devices):
-    """The rows of diffusion that hold gates of the matched devices, each a list of Gate"""
+def strip_text(strips):
+    """The nets of a gate's two source/drain strips in words"""
+    words = {side: describe(strips[side]) if strips[side] is not None else None for side in SIDES}
+    if words["left"] is not None and words["left"] == words["right"]:
+        return "both strips on " + words["left"]
+    return ", ".join("%s strip on %s" % (side, words[side]) if words[side] is not None
+                     else "no %s strip" % side for side in SIDES)
+
+
+def gate_strips(cell_name, layout, connectivity, strips, polygon, names_of):
+    """Label names of the source/drain strips at the left and right of a gate, None where there is none"""
+    found = {side: None for side in SIDES}
+    centre = polygon.bbox().center().x
+    for strip in strips.interacting(db.Region(polygon)).each():
+        box = strip.bbox()
+
+        # Refuse a strip that reaches round the gate, which then has no two sides to judge
+        if box.left < centre < box.right:
+            raise CheckFailure("cell %s: the gate at %s does not cut its diffusion in two"
+                               % (cell_name, where(layout, polygon.bbox())))
+        side = "left" if box.center().x < centre else "right"
+        found[side] = (found[side] or set()) | names_of(connectivity.source_drain_net(strip))
+    return found
+
+
+def drain_device(cell_name, layout, polygon, strips, devices, gate_names=(), gate=None):
+    """The device whose net is on a strip beside the gate, or None for a dummy or another device
+
+    A finger whose gate and both strips share one net carries no current and is a dummy, even on
+    a drain net. With a gate net given, a finger gated by another net is another device.
+    """
+    if gate is not None and gate not in gate_names:
+        return None
+    left, right = strips["left"] or set(), strips["right"] or set()
+    if left and left == right and left & set(gate_names):
+        return None
+    sides = {side: [device for device in devices if device in (strips[side] or ())] for side in SIDES}
+    for side in SIDES:
+        if len(sides[side]) > 1:
+            raise CheckFailure("cell %s: the %s strip of the gate at %s joins %s on one net"
+                               % (cell_name, side, where(layout, polygon.bbox()), " and ".join(sides[side])))
+    if sides["left"] and sides["right"] and sides["left"] != sides["right"]:
+        raise CheckFailure("cell %s: the gate at %s has %s on its left strip and %s on its right, "
+                           "so it joins the drains of both devices"
+                           % (cell_name, where(layout, polygon.bbox()), sides["left"][0], sides["right"][0]))
+    matched = sides["left"] or sides["right"]
+    return matched[0] if matched else None
+
+
+def pair_rows(path, cell_name, devices, by="gate", gate=None):
+    """The rows of diffusion that hold gates of the matched devices, each a list of Gate
+
+    A gate belongs to the device named by the net of its poly, or with by="drain" by the net of
+    a source/drain strip beside it.
+    """
     layout, cell = load_cell(path, cell_name)
-    connectivity = Connectivity(layout, cell)
+    connectivity = Connectivity(layout, cell, source_drain=by == "drain")
     diffusions = list(connectivity.diff.merged().each())
     gates = (connectivity.poly & connectivity.diff).merged()
+    strips = connectivity.source_drain.merged() if by == "drain" else None
 
-    # Name every gate by the labels of its poly net
+    # Read the labels of every net once
+    names_by_net = {}
+
+    def names_of(net):
+        if net is None:
+            return set()
+        if net.cluster_id not in names_by_net:
+            names_by_net[net.cluster_id] = connectivity.label_names(net)
+        return names_by_net[net.cluster_id]
+
+    # Name every gate by the labels of its poly net, or of its strips
     found = []
     for polygon in gates.each():
-        net = connectivity.poly_net(polygon)
-        names = connectivity.label_names(net) if net is not None else set()
+        names = names_of(connectivity.poly_net(polygon))
+        if by == "drain":
+            sides = gate_strips(cell_name, layout, connectivity, strips, polygon, names_of)
+            found.append(Gate(layout, polygon, drain_device(cell_name, layout, polygon, sides, devices, names, gate),
+                              names, sides))
+            continue
         matched = [device for device in devices if device in names]
         if len(matched) > 1:
             raise CheckFailure("cell %s: gate at %s joins %s on one net"
                                % (cell_name, where(layout, polygon.bbox()), " and ".join(matched)))
         found.append(Gate(layout, polygon, matched[0] if matched else None, names))
-    log("cell %s: %s on %s" % (cell_name, plural(len(found), "gate"), plural(len(diffusions), "diffusion")))
+    log("cell %s: %s on %s%s" % (cell_name, plural(len(found), "gate"), plural(len(diffusions), "diffusion"),
+                                 ", %s, devices named by drain" % plural(strips.count(), "source/drain strip")
+                                 if by == "drain" else ""))
+
+    # Require a finger of each device
+    for device in devices:
+        if not any(gate.device == device for gate in found):
+            if device not in connectivity.all_label_names():
+                reason = "no label %s in the cell" % device
+            elif by == "drain":
+                reason = "the label %s is on no source/drain strip beside a gate" % device
+            else:
+                reason = "the label %s is on no gate" % device
+            raise CheckFailure("cell %s: device %s has no finger (%s)" % (cell_name, device, reason))
 
     # Rows are the diffusions that hold a gate of the pair
     rows = []
@@ -93,13 +181,11 @@ def pair_rows(path, cell_name, devices):
         log("row %d at y = %.3f um: %s, %s" % (
             len(rows), um(layout, diffusion.bbox().bottom), plural(len(members), "gate"),
             "".join(gate.letter(devices) for gate in members)))
-    if not rows:
-        raise CheckFailure("cell %s has no gate on %s" % (cell_name, " or ".join(devices)))
     return rows
 
 
-def judge_centroid(path, cell_name, devices):
-    rows = pair_rows(path, cell_name, devices)
+def judge_centroid(path, cell_name, devices, by="gate", gate=None):
+    rows = pair_rows(path, cell_name, devices, by, gate)
 
     # Require equal gate area of the two devices in every row
     for number, row in enumerate(rows, 1):
@@ -115,8 +201,6 @@ def judge_centroid(path, cell_name, devices):
     centroids = []
     for device in devices:
         gates = [gate for row in rows for gate in row if gate.device == device]
-        if not gates:
-            raise CheckFailure("cell %s: device %s has no gate" % (cell_name, device))
         total = sum(gate.area for gate in gates)
         x = sum(gate.area * gate.x for gate in gates) / total
         y = sum(gate.area * gate.y for gate in gates) / total
@@ -150,19 +234,25 @@ def judge_centroid(path, cell_name, devices):
         devices[0], devices[1], cell_name, abs(offsets["x"]), abs(offsets["y"]), plural(len(rows), "row"))
 
 
-def judge_dummies(path, cell_name, devices):
-    rows = pair_rows(path, cell_name, devices)
+def judge_dummies(path, cell_name, devices, by="gate", gate=None):
+    rows = pair_rows(path, cell_name, devices, by, gate)
     for number, row in enumerate(rows, 1):
         for side, gate in (("left", row[0]), ("right", row[-1])):
+            log("row %d, %s end: %s" % (number, side, gate.describe()))
             if gate.device:
                 fail_in(cell_name, number, "no dummy finger at the %s end, where the %s is"
                         % (side, gate.describe()))
             if not gate.net_names:
                 fail_in(cell_name, number, "the dummy finger at the %s end is not tied off (%s)"
                         % (side, gate.describe()))
-    ties = sorted({name for row in rows for gate in (row[0], row[-1]) for name in gate.net_names})
-    return "every one of %s of %s ends in a dummy finger at each end, tied to %s" % (
+    ends = [gate for row in rows for gate in (row[0], row[-1])]
+    ties = sorted({name for gate in ends for name in gate.net_names})
+    summary = "every one of %s of %s ends in a dummy finger at each end, tied to %s" % (
         plural(len(rows), "row"), cell_name, ", ".join(ties))
+    if by == "drain":
+        strip_names = {name for gate in ends for side in SIDES for name in gate.strips[side] or ()}
+        summary += ", with strips on %s" % describe(strip_names)
+    return summary
 
 
 # Resistor units of an array
@@ -298,7 +388,14 @@ def main():
     parser.add_argument("check", choices=["centroid", "dummies", "interdigitation"])
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", required=True, help="cell to check")
-    parser.add_argument("--pair", nargs=2, metavar="NET", help="gate nets of the two matched devices")
+    parser.add_argument("--pair", nargs=2, metavar="NET",
+                        help="nets of the two matched devices: their gates, or their drains with --by drain")
+    parser.add_argument("--by", choices=["gate", "drain"], default="gate",
+                        help="name a finger by the net of its gate (default) or of a source/drain strip "
+                        "beside it, for pairs that share their gate")
+    parser.add_argument("--gate", metavar="NET",
+                        help="with --by drain, count only fingers whose gate is on this net, so that a "
+                        "cascode on the same drain net is left out")
     parser.add_argument("--series", nargs=3, action="append", default=[], metavar=("GROUP", "FROM", "TO"),
                         help="a group of units in series between two labelled nets")
     parser.add_argument("--parallel", nargs=3, action="append", default=[], metavar=("GROUP", "A", "B"),
@@ -306,17 +403,22 @@ def main():
     arguments = parser.parse_args()
 
     name = arguments.check
-    log("%s check: %s, cell %s" % (name, arguments.gds, arguments.cell))
+    log("%s check: %s, cell %s%s" % (name, arguments.gds, arguments.cell,
+                                     ", devices by drain" if arguments.by == "drain" else ""))
     try:
         if name == "interdigitation":
+            if arguments.by != "gate" or arguments.gate:
+                raise CheckFailure("--by drain and --gate apply to the centroid and dummies checks only")
             if not arguments.series and not arguments.parallel:
                 raise CheckFailure("no resistor group given (--series or --parallel)")
             summary = judge_interdigitation(arguments.gds, arguments.cell, arguments.series, arguments.parallel)
         else:
             if not arguments.pair:
                 raise CheckFailure("no matched pair given (--pair NET NET)")
+            if arguments.gate and arguments.by != "drain":
+                raise CheckFailure("--gate NET names the shared gate of a pair judged --by drain")
             judge = judge_centroid if name == "centroid" else judge_dummies
-            summary = judge(arguments.gds, arguments.cell, arguments.pair)
+            summary = judge(arguments.gds, arguments.cell, arguments.pair, arguments.by, arguments.gate)
     except CheckFailure as failure:
         log("%s: FAIL: %s" % (name, failure))
         return 1

@@ -16,10 +16,26 @@ from padim import kit, passives  # noqa: E402
 
 NETLIST = ROOT / "netlist"
 CELLS = [NETLIST / "input_pair.spice", NETLIST / "input_chopper.spice", NETLIST / "core_opamp.spice",
-         NETLIST / "rrl.spice"]
+         NETLIST / "rrl.spice", NETLIST / "output_chopper.spice"]
 BENCH = ROOT / "benches" / "core_ac.sp"
 LOADS = ("0.5p", "3p")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def output_chopper(instance, prefix):
+    """The lines of the output_chopper cell that begin with prefix, on the nets of the core's instance"""
+    lines = (NETLIST / "output_chopper.spice").read_text().splitlines()
+    ports = next(line.split()[2:] for line in lines if line.startswith(".subckt output_chopper "))
+    nets = instance.split()[1:-1]
+    assert len(nets) == len(ports), instance
+    rename = dict(zip(ports, nets))
+    chosen = []
+    for line in lines:
+        if line.startswith(prefix):
+            words = line.split()
+            chosen.append(" ".join([words[0], *(rename.get(word, word) for word in words[1:5]), *words[5:]]))
+    assert chosen, prefix
+    return chosen
 
 
 def variant(name):
@@ -30,10 +46,12 @@ def variant(name):
     for line in body:
         if line.startswith("xch1") and name in ("opamp", "ch2"):
             line = "* CH1 left out\nrch1p INP GP 1e-3\nrch1n INN GN 1e-3"
-        elif line.startswith("XS") and name in ("opamp", "ch1"):
-            continue
-        elif line.startswith("XI") and name in ("opamp", "ch2"):
-            continue
+        elif line.startswith("xch2") and name != "core":
+            # Keep the switches or the inverters of the cell alone, each on the core's nets
+            parts = {"opamp": [], "ch1": output_chopper(line, "XI"), "ch2": output_chopper(line, "XS")}[name]
+            if not parts:
+                continue
+            line = "\n".join(parts)
         elif line.startswith("xrrl") and name != "core":
             line = "* RRL left out: its correction pair's draw\nidrawa FA VSS dc 0.25u\nidrawb FB VSS dc 0.25u"
         keep.append(line)

@@ -36,31 +36,22 @@ SETTLE = 200e-9
 BEFORE = 1e-6
 LEAD = 5e-9
 
-CORE = """xch1 INP INN GP GN PH1 PH1B PH2 PH2B VDD VSS input_chopper
-xopamp GP GN OUT IBIAS A B MG SG VDD VSS core_opamp
-XS1A A PM1 MG VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 mult=4 m=4
-XS1B B PM1 SG VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 mult=4 m=4
-XS2A A PM2 SG VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 mult=4 m=4
-XS2B B PM2 MG VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 mult=4 m=4
-"""
-
 # Every probe is a 0 V source. Its current flows from the circuit into the chopper at INP, INN, A
 # and B, and from the chopper into the node at GP, GN, MG and SG.
-PROBED = """vqinp INP INP_S 0
+PROBES = {
+    "xch1 INP INN GP GN PH1 PH1B PH2 PH2B VDD VSS input_chopper":
+        """vqinp INP INP_S 0
 vqinn INN INN_S 0
 xch1 INP_S INN_S GP_S GN_S PH1 PH1B PH2 PH2B VDD VSS input_chopper
 vqgp GP_S GP 0
-vqgn GN_S GN 0
-xopamp GP GN OUT IBIAS A B MG SG VDD VSS core_opamp
-vqa A A_S 0
+vqgn GN_S GN 0""",
+    "xch2 A B MG SG PM1 PM2 PH1 PH2 PH1B PH2B VDD VSS output_chopper":
+        """vqa A A_S 0
 vqb B B_S 0
 vqmg MG_S MG 0
 vqsg SG_S SG 0
-XS1A A_S PM1 MG_S VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 mult=4 m=4
-XS1B B_S PM1 SG_S VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 mult=4 m=4
-XS2A A_S PM2 SG_S VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 mult=4 m=4
-XS2B B_S PM2 MG_S VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 mult=4 m=4
-"""
+xch2 A_S B_S MG_S SG_S PM1 PM2 PH1 PH2 PH1B PH2B VDD VSS output_chopper""",
+}
 
 # Extra figures of the ia_tran deck, printed beside its own
 TRAN_EXTRA = """let ocm = (v(outp) + v(outn)) / 2
@@ -228,9 +219,12 @@ def run(case, cores, reuse):
         signoff = WORK / f"signoff_{case['corner']}"
         (folder / ".spiceinit").write_text((signoff / "spice" / ".spiceinit").read_text())
         cells = (signoff / "spec" / "ia_tran" / f"{case['corner']}_cload_3p" / "cells.spice").read_text()
-        assert cells.count(CORE) == 1
+        probed = cells
+        for line, replacement in PROBES.items():
+            assert cells.count(line) == 1, line
+            probed = probed.replace(line, replacement)
         (folder / "cells.spice").write_text(cells)
-        (folder / "cells_probed.spice").write_text(cells.replace(CORE, PROBED))
+        (folder / "cells_probed.spice").write_text(probed)
         core = cores.get()
         try:
             start = time.perf_counter()

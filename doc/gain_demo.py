@@ -21,7 +21,7 @@ from spicelib import RawRead  # noqa: E402
 
 from padim import kit  # noqa: E402
 
-CELLS = ("input_pair", "input_chopper", "core_opamp", "core", "feedback_array", "chopper_ia")
+CELLS = ("input_pair", "input_chopper", "core_opamp", "rrl", "output_chopper", "core", "feedback_array", "chopper_ia")
 WORK = ROOT / "build" / "gain_demo"
 FIGURE = ROOT / "doc" / "gain_demo.png"
 AMPLITUDE = 2e-3

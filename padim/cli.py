@@ -233,7 +233,7 @@ def main(argv=None):
     passive.add_argument("--kit", default="sky130A")
     passive.set_defaults(run=passives)
 
-    cells = commands.add_parser("netlist", help="write a sized core as a subcircuit of kit devices and its cell sizes")
+    cells = commands.add_parser("netlist", help="write a sized core as subcircuits of kit devices and its cell sizes")
     cells.add_argument("sizing", type=Path, help="sizing file, such as sizing/core.toml")
     cells.add_argument("--netlist", type=Path, default=Path("netlist/core_opamp.spice"))
     cells.add_argument("--sizes", type=Path, default=Path("sizing/core_cells.toml"),

@@ -12,7 +12,8 @@ KIT_LIB = kit.model_library()
 
 # Schematics of the core and of the amplifier, subcells first
 NETLIST = ROOT / "netlist"
-CORE_CELLS = [NETLIST / f"{name}.spice" for name in ("input_pair", "input_chopper", "core_opamp", "rrl", "core")]
+CORE_CELLS = [NETLIST / f"{name}.spice"
+              for name in ("input_pair", "input_chopper", "core_opamp", "rrl", "output_chopper", "core")]
 AMPLIFIER_CELLS = CORE_CELLS + [NETLIST / f"{name}.spice" for name in ("feedback_array", "chopper_ia")]
 LIMITS = ROOT / "signoff" / "chopper_ia.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")

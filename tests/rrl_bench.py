@@ -20,11 +20,17 @@ DUT_LINE = "xdut inp inn outp outn ibias ph1 ph2 pm1 pm2 rrl_en vdd 0 chopper_ia
 
 
 def copy_cell(name, new_name, edits=()):
-    """A cell's schematic under a new name, each (old, new) edit made exactly once"""
+    """A cell's own subcircuit under a new name, each (old, new) edit made exactly once
+
+    Only the cell's own .subckt block is copied, because core_opamp.spice also holds the subcells
+    of the op-amp and a second copy of them would define each twice.
+    """
     text = (NETLIST / f"{name}.spice").read_text()
     heading = f".subckt {name} "
     assert text.count(heading) == 1, f"{name}.spice holds no single {heading!r}"
-    text = text.replace(heading, f".subckt {new_name} ")
+    start = text.index(heading)
+    end = text.index("\n.ends", start) + len("\n.ends")
+    text = text[start:end].replace(heading, f".subckt {new_name} ") + "\n"
     for old, new in edits:
         assert text.count(old) == 1, f"{name}.spice holds {old!r} {text.count(old)} times"
         text = text.replace(old, new)

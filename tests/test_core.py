@@ -58,7 +58,7 @@ def shifted_opamp(folder, device, shift_mv):
 def offset(folder, phase, device=None, shift_mv=0.0, section="tt", temp=27):
     cells = list(CELLS)
     if device:
-        cells[2] = shifted_opamp(folder, device, shift_mv)
+        cells = [shifted_opamp(folder, device, shift_mv) if cell.stem == "core_opamp" else cell for cell in cells]
     deck = bench_deck(DC_BENCH, cells, section=section, temp=temp)
     return run_deck(in_phase(deck, phase), "core_dc")["offset_mv"][0]
 
@@ -66,7 +66,13 @@ def offset(folder, phase, device=None, shift_mv=0.0, section="tt", temp=27):
 # Schematic against the sizes
 
 def test_schematic_matches_sizes():
-    lines = (NETLIST / "core.spice").read_text().splitlines()
+    core = (NETLIST / "core.spice").read_text().splitlines()
+    print(f"  core: {' '.join(line for line in core if line.startswith('xch2'))}")
+    assert sum(line.startswith("xch2 ") and line.endswith(" output_chopper") for line in core) == 1
+    assert not any(line.startswith(("XS", "XI")) for line in core)
+
+    # Switches and inverters of the output_chopper cell
+    lines = (NETLIST / "output_chopper.spice").read_text().splitlines()
     switches = [line for line in lines if line.startswith("XS")]
     inverters = [line for line in lines if line.startswith("XI")]
     chopper, inverter = SIZES["output_chopper"], SIZES["phase_inverter"]
@@ -119,7 +125,7 @@ def test_core_dc_reads_planted_offset(tmp_path, shift_mv):
 
 
 def test_core_dc_without_its_cell_fails():
-    deck = bench_deck(DC_BENCH, CELLS[:3])
+    deck = bench_deck(DC_BENCH, [cell for cell in CELLS if cell.stem != "core"])
     with pytest.raises(SpiceError) as caught:
         run_deck(deck, "core_dc_no_core")
     print(f"  SpiceError: {caught.value}")

@@ -316,3 +316,236 @@ def test_missing_series_fails(cases):
     assert code != 0
     assert_fails("interdigitation", last, ["cell feedback_array: resistor unit at x =",
                                            "is in no group and not a tied-off dummy"])
+
+
+# Pairs that share their gate, named by drain
+DRAIN_OPTIONS = {
+    "pfet": ["--cell", "pfet_pair", "--pair", "FA", "FB", "--by", "drain"],
+    "nfet": ["--cell", "nfet_pair", "--pair", "XA", "XB", "--by", "drain"],
+}
+DRAIN_NETS = {"pfet": ("FA", "FB", "VDD"), "nfet": ("XA", "XB", "VSS")}
+
+# Units of two fingers on one drain, ABBA in row 1 and BAAB in row 2, so both centroids start here
+DRAIN_X = sum(k * FINGER_PITCH + GATE_L / 2 for k in (1, 2, 7, 8, 3, 4, 5, 6)) / 8
+DRAIN_FINGERS_PER_DEVICE = 8
+DRAIN_FINGERS_PER_ROW = 4
+
+
+def run_drain(check, gds, kind="pfet", pair=None):
+    options = list(DRAIN_OPTIONS[kind])
+    if pair:
+        options[3:5] = pair
+    return run_check(check, gds, options)
+
+
+def finger_x(places):
+    """Centroid in um of fingers of equal size at the given places"""
+    return sum(k * FINGER_PITCH + GATE_L / 2 for k in places) / len(places)
+
+
+@pytest.mark.parametrize("kind", sorted(DRAIN_OPTIONS))
+def test_drain_good_pair_passes_centroid(cases, kind):
+    first, second, _ = DRAIN_NETS[kind]
+    code, last, output = run_drain("centroid", cases / ("drain_%s_good.gds" % kind), kind)
+    assert code == 0
+    assert last.startswith("centroid: PASS")
+    assert "%s and %s of %s_pair share one centroid within 0.0000 um in x and 0.0000 um in y over 2 rows" % (
+        first, second, kind) in last
+
+    # Check that the fingers are named by the labels on their drain straps
+    assert "row 1 at y = 0.000 um: 10 gates, d11222211d" in output
+    assert "row 2 at y = 5.000 um: 10 gates, d22111122d" in output
+    for device in (first, second):
+        assert "device %s: 8 fingers, 4.000 um2 of gate, centroid (%.4f, %.4f) um" % (
+            device, DRAIN_X, PAIR_Y) in output
+
+
+@pytest.mark.parametrize("kind", sorted(DRAIN_OPTIONS))
+def test_drain_good_pair_passes_dummies(cases, kind):
+    supply = DRAIN_NETS[kind][2]
+    code, last, output = run_drain("dummies", cases / ("drain_%s_good.gds" % kind), kind)
+    assert code == 0
+    assert last.startswith("dummies: PASS")
+    assert "every one of 2 rows of %s_pair ends in a dummy finger at each end, tied to %s, with strips on %s" % (
+        kind, supply, supply) in last
+    assert "row 2, right end: gate at x = %.3f um (gate net %s, both strips on %s)" % (
+        9 * FINGER_PITCH + GATE_L / 2, supply, supply) in output
+
+
+def test_drain_centroid_just_inside_passes(cases):
+    # Move the left FA unit of row 1, two of eight fingers, by 0.196 um
+    offset = 2 * 0.196 / DRAIN_FINGERS_PER_DEVICE
+    code, last, _ = run_drain("centroid", cases / "drain_centroid_inside.gds")
+    assert code == 0
+    assert last.startswith("centroid: PASS")
+    assert "within %.4f um in x and 0.0000 um in y" % offset in last
+    assert "%.4f" % offset == "0.0490"
+
+
+def test_drain_centroid_just_past_fails(cases):
+    # Move the left FA unit of row 1, two of four FA fingers in the row, by 0.204 um
+    offset = 2 * 0.204 / DRAIN_FINGERS_PER_DEVICE
+    row_spread = 2 * 0.204 / DRAIN_FINGERS_PER_ROW
+    code, last, _ = run_drain("centroid", cases / "drain_centroid_past.gds")
+    assert code != 0
+    assert_fails("centroid", last, [
+        "cell pfet_pair: the centroid of FB lies %.4f um from that of FA in x" % offset,
+        "(FA at x = %.4f um, FB at %.4f um; tolerance 0.050 um)" % (DRAIN_X + offset, DRAIN_X),
+        "row 1 is worst, with the two devices %.4f um apart in x" % row_spread,
+    ])
+    assert "%.4f" % offset == "0.0510"
+
+
+def test_drain_aabb_row_fails(cases):
+    # Row 2 holds AABB, so the worst row is the second this time
+    first_x = finger_x([1, 2, 7, 8, 1, 2, 3, 4])
+    second_x = finger_x([3, 4, 5, 6, 5, 6, 7, 8])
+    code, last, output = run_drain("centroid", cases / "drain_aabb.gds")
+    assert code != 0
+    assert "row 2 at y = 5.000 um: 10 gates, d11112222d" in output
+    assert_fails("centroid", last, [
+        "the centroid of FB lies %.4f um from that of FA in x" % (second_x - first_x),
+        "(FA at x = %.4f um, FB at %.4f um;" % (first_x, second_x),
+        "row 2 is worst, with the two devices %.4f um apart in x" % (finger_x([5, 6, 7, 8]) - finger_x([1, 2, 3, 4])),
+    ])
+
+
+DRAIN_DUMMIES = {
+    "drain_dummy_left_missing": [
+        "cell pfet_pair, row 2: no dummy finger at the left end",
+        "gate at x = %.3f um (device FB)" % (1 * FINGER_PITCH + GATE_L / 2)],
+    "drain_dummy_right_missing": [
+        "cell pfet_pair, row 1: no dummy finger at the right end",
+        "gate at x = %.3f um (device FA)" % (8 * FINGER_PITCH + GATE_L / 2)],
+    "drain_dummy_untied": [
+        "cell pfet_pair, row 1: the dummy finger at the right end is not tied off",
+        "gate at x = %.3f um (gate net unlabelled, both strips on VDD)" % (9 * FINGER_PITCH + GATE_L / 2)],
+}
+
+
+@pytest.mark.parametrize("name", sorted(DRAIN_DUMMIES))
+def test_drain_pair_without_dummy_fails(cases, name):
+    code, last, _ = run_drain("dummies", cases / (name + ".gds"))
+    assert code != 0
+    assert_fails("dummies", last, DRAIN_DUMMIES[name])
+
+
+# A finger between the two drains, in both orders
+DRAIN_JOINS = {
+    "drain_finger_a_b": "the gate at (3.250, 0.500) um has FA on its left strip and FB on its right",
+    "drain_finger_b_a": "the gate at (3.250, 5.500) um has FB on its left strip and FA on its right",
+}
+
+
+@pytest.mark.parametrize("check", ["centroid", "dummies"])
+@pytest.mark.parametrize("name", sorted(DRAIN_JOINS))
+def test_drain_finger_on_both_drains_fails(cases, name, check):
+    code, last, _ = run_drain(check, cases / (name + ".gds"))
+    assert code != 0
+    assert_fails(check, last, ["cell pfet_pair: " + DRAIN_JOINS[name], "so it joins the drains of both devices"])
+
+
+def test_drain_strips_shorted_fails(cases):
+    code, last, _ = run_drain("centroid", cases / "drain_strips_shorted.gds")
+    assert code != 0
+    assert_fails("centroid", last, ["cell pfet_pair: the", "strip of the gate at", "joins FA and FB on one net"])
+
+
+def test_drain_gate_short_of_diffusion_fails(cases):
+    # Poly of finger 4 of row 1 stops halfway across, so one strip wraps round the gate
+    code, last, _ = run_drain("centroid", cases / "drain_gate_short_of_diffusion.gds")
+    assert code != 0
+    assert_fails("centroid", last, [
+        "cell pfet_pair: the gate at (%.3f, 0.250) um does not cut its diffusion in two"
+        % (4 * FINGER_PITCH + GATE_L / 2)])
+
+
+@pytest.mark.parametrize("check", ["centroid", "dummies"])
+def test_drain_label_missing_fails(cases, check):
+    code, last, _ = run_drain(check, cases / "drain_label_missing.gds")
+    assert code != 0
+    assert_fails(check, last, ["cell pfet_pair: device FB has no finger (no label FB in the cell)"])
+
+
+def test_drain_label_on_no_strip_fails(cases):
+    # PB is the shared gate, labelled but on no source/drain strip
+    code, last, _ = run_drain("centroid", cases / "drain_pfet_good.gds", pair=["FA", "PB"])
+    assert code != 0
+    assert_fails("centroid", last, [
+        "device PB has no finger (the label PB is on no source/drain strip beside a gate)"])
+
+
+@pytest.mark.parametrize("check", ["centroid", "dummies"])
+def test_drain_missing_gds_fails(tmp_path, check):
+    code, last, _ = run_drain(check, tmp_path / "absent.gds")
+    assert code != 0
+    assert_fails(check, last, ["GDS file", "absent.gds does not exist"])
+
+
+@pytest.mark.parametrize("check", ["centroid", "dummies"])
+def test_drain_garbled_gds_fails(tmp_path, check):
+    path = tmp_path / "garbled.gds"
+
+    # Write bytes from a fixed seed so that a failure can be repeated
+    path.write_bytes(random.Random(131).randbytes(8192))
+    code, last, _ = run_drain(check, path)
+    assert code != 0
+    assert_fails(check, last, ["cannot read", "garbled.gds"])
+
+
+def test_drain_mode_refused_for_array(cases):
+    code, last, _ = run_check("interdigitation", cases / "array_good.gds", ARRAY_OPTIONS + ["--by", "drain"])
+    assert code != 0
+    assert_fails("interdigitation", last, ["--by drain and --gate apply to the centroid and dummies checks only"])
+
+
+# Gate mode
+@pytest.mark.parametrize("check", ["centroid", "dummies"])
+def test_by_gate_is_default(cases, check):
+    _, default, _ = run_check(check, cases / "pair_good.gds")
+    code, last, _ = run_check(check, cases / "pair_good.gds", PAIR_OPTIONS + ["--by", "gate"])
+    assert code == 0
+    assert last == default
+
+
+@pytest.mark.parametrize("check", ["centroid", "dummies"])
+def test_gate_label_missing_fails(cases, check):
+    code, last, _ = run_check(check, cases / "pair_good.gds", ["--cell", "input_pair", "--pair", "G1", "G3"])
+    assert code != 0
+    assert_fails(check, last, ["cell input_pair: device G3 has no finger (no label G3 in the cell)"])
+
+
+# A cascode on a drain net, left out by the shared gate
+def test_drain_cascode_counted_without_gate_fails(cases):
+    code, last, _ = run_drain("centroid", cases / "drain_with_cascode.gds")
+    assert code == 1
+    assert_fails("centroid", last, ["cell pfet_pair, row 3: gate area of FA", "and of FB 0.000 um2 in 0 fingers"])
+
+
+@pytest.mark.parametrize("check", ["centroid", "dummies"])
+def test_drain_cascode_left_out_by_gate_passes(cases, check):
+    code, last, output = run_check(check, cases / "drain_with_cascode.gds", DRAIN_OPTIONS["pfet"] + ["--gate", "PB"])
+    print(output)
+    assert code == 0, last
+    assert "over 2 rows" in last or "2 rows" in last
+
+
+def test_gate_option_needs_drain_mode(cases):
+    code, last, _ = run_check("centroid", cases / "pair_good.gds", PAIR_OPTIONS + ["--gate", "G1"])
+    assert code == 1
+    assert_fails("centroid", last, ["--gate NET names the shared gate of a pair judged --by drain"])
+
+
+# One finger each, with the dummies shorted to the drain beside them, as in the mirror mains
+@pytest.mark.parametrize("check", ["centroid", "dummies"])
+def test_drain_single_fingers_crossed_pass(cases, check):
+    code, last, output = run_check(check, cases / "drain_single_crossed.gds", DRAIN_OPTIONS["nfet"] + ["--gate", "MG"])
+    print(output)
+    assert code == 0, last
+    assert "d12d" in output and "d21d" in output
+
+
+def test_drain_single_fingers_uncrossed_fail(cases):
+    code, last, _ = run_check("centroid", cases / "drain_single_uncrossed.gds", DRAIN_OPTIONS["nfet"] + ["--gate", "MG"])
+    assert code == 1
+    assert_fails("centroid", last, ["cell nfet_pair: the centroid of XB lies 1.0000 um from that of XA in x"])

@@ -1,5 +1,6 @@
-"""padim netlist: the sized core as kit devices and its cell sizes"""
+"""padim netlist: the sized core as kit devices in its drawn cells, and its cell sizes"""
 
+import dataclasses
 import re
 import subprocess
 import tomllib
@@ -16,6 +17,15 @@ CLASSAB = ROOT / "sizing" / "classab.toml"
 DRAWN = ROOT / "sizing" / "provisional.toml"
 PAIR_NETLIST = ROOT / "netlist" / "input_pair.spice"
 SIZES_READER = ROOT / "layout" / "sizes.tcl"
+
+# Subcircuits of the netlist, subcells first, with their ports as the layouts label them
+SUBCIRCUITS = {
+    "opamp_p": ["FA", "FB", "A", "B", "OUT", "PB", "VBP", "VBN", "VDD"],
+    "opamp_n": ["TAIL", "IBIAS", "A", "B", "MG", "SG", "OUT", "PB", "VBN", "VBP", "VSS"],
+    "compensation": ["SG", "OUT", "VSS"],
+    "core_opamp": ["INP", "INN", "OUT", "IBIAS", "A", "B", "MG", "SG", "FA", "FB", "VDD", "VSS"],
+}
+CELL_INSTANCES = {"xp": "opamp_p", "xn": "opamp_n", "xcomp": "compensation"}
 
 # Unity-gain bench at tt, as the sizing's predictions assume it
 SUPPLY = 1.2            # V
@@ -38,18 +48,41 @@ def passives():
     return {entry["name"]: entry for entry in sizing()["passive"]}
 
 
-def instances(path):
-    """Ports and instances of the one subcircuit of a netlist, each as nodes, model and parameters"""
+def subcircuits(path):
+    """Each subcircuit of a netlist in file order, as its ports and its instances by name, each
+    instance as nodes, model and parameters"""
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
-    assert lines[0].lower().startswith(".subckt") and lines[-1].lower() == ".ends", lines
     found = {}
-    for line in lines[1:-1]:
+    current = None
+    for line in lines:
         words = line.split()
-        plain = [word for word in words if "=" not in word]
-        parameters = dict(word.split("=", 1) for word in words if "=" in word)
-        assert plain[0] not in found, f"{plain[0]} stands twice"
-        found[plain[0]] = (plain[1:-1], plain[-1], parameters)
-    return lines[0].split()[1:], found
+        if words[0].lower() == ".subckt":
+            assert current is None, f"{words[1]} opens inside {current}"
+            assert words[1] not in found, f"{words[1]} stands twice"
+            current = words[1]
+            found[current] = (words[2:], {})
+        elif words[0].lower() == ".ends":
+            assert current is not None, "an .ends without its .subckt"
+            current = None
+        else:
+            assert current is not None, f"{line!r} stands outside a subcircuit"
+            plain = [word for word in words if "=" not in word]
+            parameters = dict(word.split("=", 1) for word in words if "=" in word)
+            instances = found[current][1]
+            assert plain[0] not in instances, f"{plain[0]} stands twice in {current}"
+            instances[plain[0]] = (plain[1:-1], plain[-1], parameters)
+    assert current is None, f"{current} has no .ends"
+    return found
+
+
+def devices_by_cell(path):
+    """Every device of the drawn cells, with the cell that holds it"""
+    found = {}
+    for cell, (_, instances) in subcircuits(path).items():
+        if cell != "core_opamp":
+            for name, instance in instances.items():
+                found.setdefault(name, []).append((cell, instance))
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -73,13 +106,12 @@ def test_header_names_the_command(written):
 
 
 def test_every_device_with_its_sizes_and_nothing_else(written):
-    ports, found = instances(written[0])
+    found = {name: cells[0][1] for name, cells in devices_by_cell(written[0]).items()}
     devices = transistors()
     print(f"  {len(found)} instances for {len(devices)} transistors and {len(passives())} passives")
-    assert ports == ["core_opamp", "INP", "INN", "OUT", "IBIAS", "A", "B", "MG", "SG", "FA", "FB", "VDD", "VSS"]
 
     # Transistors outside the pair, one instance each
-    expected = {"xpair"} | {f"X{name}" for name, entry in devices.items() if entry["group"] != "pair"}
+    expected = {f"X{name}" for name, entry in devices.items() if entry["group"] != "pair"}
     expected |= {f"X{name}" for name in passives()}
     assert set(found) == expected
     for name, entry in devices.items():
@@ -108,8 +140,48 @@ def test_every_device_with_its_sizes_and_nothing_else(written):
             assert float(parameters["W"]) == entry["w"], name
 
 
+def test_cells_and_their_ports_as_written(written):
+    found = subcircuits(written[0])
+    for cell, (ports, instances) in found.items():
+        print(f"  .subckt {cell} {' '.join(ports)}: {len(instances)} instances")
+    assert list(found) == list(SUBCIRCUITS)
+    assert {cell: ports for cell, (ports, _) in found.items()} == SUBCIRCUITS
+
+    # Join each cell's ports to the op-amp's nets of the same names
+    _, top = found["core_opamp"]
+    assert set(top) == {"xpair", *CELL_INSTANCES}
+    for instance, cell in CELL_INSTANCES.items():
+        nodes, model, parameters = top[instance]
+        assert model == cell and not parameters, instance
+        assert nodes == SUBCIRCUITS[cell], instance
+
+
+def test_every_device_in_exactly_one_cell(written):
+    found = devices_by_cell(written[0])
+    devices = transistors()
+    expected = {f"X{name}" for name, entry in devices.items() if entry["group"] != "pair"}
+    expected |= {f"X{name}" for name in passives()}
+    assert set(found) == expected
+    for name, cells in sorted(found.items()):
+        assert len(cells) == 1, f"{name} stands in {' '.join(cell for cell, _ in cells)}"
+
+    # Pfets in opamp_p, nfets but the pair in opamp_n, passives in compensation
+    for name, [(cell, (_, model, _))] in sorted(found.items()):
+        wanted = "compensation" if name[1:] in passives() else "opamp_p" if "pfet" in model else "opamp_n"
+        assert cell == wanted, f"{name} ({model}) stands in {cell}, not {wanted}"
+    print("  " + "; ".join(f"{cell}: {' '.join(name for name, cells in found.items() if cells[0][0] == cell)}"
+                           for cell in CELL_INSTANCES.values()))
+
+    # Check that XA, XB and CZ stay inside their cells
+    cells = subcircuits(written[0])
+    for cell, internal in (("opamp_n", {"XA", "XB"}), ("compensation", {"CZ"})):
+        ports, instances = cells[cell]
+        nets = {node for nodes, _, _ in instances.values() for node in nodes}
+        assert internal <= nets and not internal & set(ports), cell
+
+
 def test_pair_is_the_input_pair_cell(written):
-    _, found = instances(written[0])
+    _, found = subcircuits(written[0])["core_opamp"]
     devices = transistors()
     first, second = devices["M1A"], devices["M1B"]
     nodes, cell, parameters = found["xpair"]
@@ -118,8 +190,8 @@ def test_pair_is_the_input_pair_cell(written):
     assert nodes == [first["drain"], second["drain"], first["gate"], second["gate"], first["source"], first["bulk"]]
 
     # Match the cell's own devices to the sizing's pair
-    ports, cell_devices = instances(PAIR_NETLIST)
-    assert ports == ["input_pair", "D1", "D2", "G1", "G2", "TAIL", "VSS"]
+    ports, cell_devices = subcircuits(PAIR_NETLIST)["input_pair"]
+    assert ports == ["D1", "D2", "G1", "G2", "TAIL", "VSS"]
     for instance, entry in zip(("XM1", "XM2"), (first, second)):
         _, model, sizes = cell_devices[instance]
         assert model == entry["model"]
@@ -287,6 +359,30 @@ def test_refused_missing_sizing(tmp_path):
 
 def test_refused_missing_cell_sizes(tmp_path):
     refused_write(tmp_path, CASE, ["no_such_cells.toml", "does not exist"], tmp_path / "no_such_cells.toml")
+
+
+PORT_EDITS = [
+    # name, cell, port left off or added, words of the message
+    ("bias_left_off", "opamp_p", "-VBN", ["opamp_p", "net VBN", "XMB4", "not among its ports"]),
+    ("tail_left_off", "opamp_n", "-TAIL", ["opamp_n", "net TAIL", "XMT", "not among its ports"]),
+    ("output_left_off", "compensation", "-OUT", ["compensation", "net OUT", "XCC", "not among its ports"]),
+    ("port_unused", "compensation", "+INP", ["compensation", "port INP", "connects none"]),
+]
+
+
+@pytest.mark.parametrize("name,cell,change,words", PORT_EDITS, ids=[edit[0] for edit in PORT_EDITS])
+def test_refused_cell_ports(tmp_path, monkeypatch, name, cell, change, words):
+    """A port list that leaves off a net used outside the cell, or names a net it does not use"""
+    changed = []
+    for entry in netlist.CELLS:
+        if entry.name == cell:
+            port = change[1:]
+            ports = tuple(item for item in entry.ports if item != port) if change[0] == "-" else entry.ports + (port,)
+            assert ports != entry.ports, change
+            entry = dataclasses.replace(entry, ports=ports)
+        changed.append(entry)
+    monkeypatch.setattr(netlist, "CELLS", tuple(changed))
+    refused_write(tmp_path, CASE, words)
 
 
 CELL_EDITS = [

@@ -9,7 +9,7 @@ import klayout.db as db
 # Take the layer table from the checks
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, os.pardir, "checks"))
 
-from layout_nets import DIFF, POLY, POLY_RESISTOR, STACK  # noqa: E402
+from layout_nets import DIFF, NWELL, POLY, POLY_RESISTOR, PSDM, STACK  # noqa: E402
 
 # Stack layers by name, and those that layout_nets does not list
 STACK_LAYERS = {name: spec for name, spec, _ in STACK}
@@ -17,8 +17,14 @@ LICON = STACK_LAYERS["licon"]
 LI1 = STACK_LAYERS["li1"]
 MCON = STACK_LAYERS["mcon"]
 MET1 = STACK_LAYERS["met1"]
+VIA = STACK_LAYERS["via"]
+MET2 = STACK_LAYERS["met2"]
+VIA2 = STACK_LAYERS["via2"]
+MET3 = STACK_LAYERS["met3"]
 NSDM = (93, 44)
 MET1_LABEL = (68, 5)
+MET2_LABEL = (69, 5)
+MET3_LABEL = (70, 5)
 
 # Contacts and straps, in nm
 CUT = 170
@@ -147,6 +153,145 @@ PAIR_CASES = {
 }
 
 
+# Pairs that share their gate, in nm
+DRAIN_STRAP_LEVELS = {"supply": 1800, "gate": 2300, "a": 2800, "b": 3300, "cascode": 3800, "out": 4300}
+WELL_ENCLOSURE = 180
+KINDS = {
+    "pfet": {"cell": "pfet_pair", "gate": "PB", "supply": "VDD", "a": "FA", "b": "FB", "implant": PSDM,
+             "well": True, "cascode": "VBP", "out": "A"},
+    "nfet": {"cell": "nfet_pair", "gate": "MG", "supply": "VSS", "a": "XA", "b": "XB", "implant": NSDM,
+             "well": False, "cascode": "VBN", "out": "A"},
+}
+STRIP_NETS = {"s": "supply", "a": "a", "b": "b", "c": "out"}
+# C is a cascode on drain a with a gate of its own, E and F dummies shorted to drain a and b
+FINGER_NETS_BY_DRAIN = {"A": "gate", "B": "gate", "D": "supply", "U": None, "S": None, "C": "cascode",
+                        "E": "a", "F": "b"}
+
+
+def label_net(cell, name, metal, x, y):
+    """A label on met1, or on a met2 or met3 pad stacked on the met1 strap"""
+    if metal == "met1":
+        text(cell, MET1_LABEL, name, x, y)
+        return
+    square(cell, VIA, x, y, CUT)
+    square(cell, MET2, x, y, PAD)
+    if metal == "met2":
+        text(cell, MET2_LABEL, name, x, y)
+        return
+    square(cell, VIA2, x, y, CUT)
+    square(cell, MET3, x, y, PAD)
+    text(cell, MET3_LABEL, name, x, y)
+
+
+def draw_drain_row(cell, y, case, places, moves=None):
+    """One diffusion of strips and fingers in turn, '-' leaving a place empty
+
+    Strips are s (supply), a and b (the two drains); fingers are A and B (the shared gate),
+    D (a dummy on the supply), U (a dummy left floating) and S (floating poly that stops
+    halfway across the diffusion).
+    """
+    kind = KINDS[case["kind"]]
+    moves = moves or {}
+    strips, fingers = places[0::2], places[1::2]
+    count = len(fingers)
+    lefts = [k * FINGER_PITCH + moves.get(k, 0) for k in range(count)]
+    rights = [left + GATE_L for left in lefts]
+    present = [k for k, letter in enumerate(fingers) if letter != "-"]
+    left_edge = lefts[present[0]] - SOURCE_DRAIN
+    right_edge = rights[present[-1]] + SOURCE_DRAIN
+
+    # Diffusion, implant and the n-well of a pfet
+    box(cell, DIFF, left_edge, y, right_edge, y + GATE_W)
+    box(cell, kind["implant"], left_edge - IMPLANT_ENCLOSURE, y - IMPLANT_ENCLOSURE,
+        right_edge + IMPLANT_ENCLOSURE, y + GATE_W + IMPLANT_ENCLOSURE)
+    if kind["well"]:
+        box(cell, NWELL, left_edge - WELL_ENCLOSURE, y - WELL_ENCLOSURE,
+            right_edge + WELL_ENCLOSURE, y + GATE_W + WELL_ENCLOSURE)
+
+    # Gates, each run up to the strap of its net
+    used = set()
+    for k in present:
+        net = FINGER_NETS_BY_DRAIN[fingers[k]]
+
+        # Leave an untied dummy's gate floating
+        if net is None:
+            end = y + GATE_W // 2 if fingers[k] == "S" else y + GATE_W + ENDCAP
+            box(cell, POLY, lefts[k], y - ENDCAP, rights[k], end)
+            continue
+
+        level = y + DRAIN_STRAP_LEVELS[net]
+        box(cell, POLY, lefts[k], y - ENDCAP, rights[k], level + PAD // 2)
+        contact_stack(cell, (lefts[k] + rights[k]) // 2, level)
+        used.add(net)
+
+    # Contact every strip and run its li1 up to the strap of its net
+    for k, letter in enumerate(strips):
+        if letter == "-":
+            continue
+        net = STRIP_NETS[letter]
+        left = rights[k - 1] if k > 0 else left_edge
+        right = lefts[k] if k < count else right_edge
+        x, level = (left + right) // 2, y + DRAIN_STRAP_LEVELS[net]
+        square(cell, LICON, x, y + GATE_W // 2, CUT)
+        box(cell, LI1, x - PAD // 2, y + GATE_W // 2 - PAD // 2, x + PAD // 2, level + PAD // 2)
+        square(cell, MCON, x, level, CUT)
+        used.add(net)
+
+    # Label a met1 strap per net across the row
+    for net in sorted(used):
+        level = y + DRAIN_STRAP_LEVELS[net]
+        name = kind[net]
+        box(cell, MET1, left_edge, level - PAD // 2, right_edge, level + PAD // 2)
+        if name not in case.get("unlabelled", ()):
+            label_net(cell, name, case.get("label_metals", {}).get(name, "met1"), left_edge + PAD // 2, level)
+
+    # Short the two drains with a met1 bar at the left end
+    if case.get("short"):
+        box(cell, MET1, left_edge, y + DRAIN_STRAP_LEVELS["a"] - PAD // 2, left_edge + PAD,
+            y + DRAIN_STRAP_LEVELS["b"] + PAD // 2)
+
+
+def draw_drain_pair(top, case):
+    for index, row in enumerate(case["rows"]):
+        draw_drain_row(top, index * ROW_PITCH, case, **row)
+
+
+# Drain pair layouts, rows ABBA and BAAB in units of two fingers that share a drain
+GOOD_DRAIN_ROWS = [{"places": "sDsAaAsBbBsBbBsAaAsDs"}, {"places": "sDsBbBsAaAsAaAsBbBsDs"}]
+
+
+def drain_case(kind="pfet", rows=None, **options):
+    case = {"kind": kind, "rows": rows or [dict(row) for row in GOOD_DRAIN_ROWS]}
+    case.update(options)
+    return case
+
+
+def with_drain_row(index, **changes):
+    rows = [dict(row) for row in GOOD_DRAIN_ROWS]
+    rows[index].update(changes)
+    return drain_case(rows=rows)
+
+
+DRAIN_CASES = {
+    "drain_pfet_good": drain_case(),
+    "drain_nfet_good": drain_case("nfet", label_metals={"XA": "met2", "XB": "met3"}),
+    "drain_centroid_inside": with_drain_row(0, moves={1: 196, 2: 196}),
+    "drain_centroid_past": with_drain_row(0, moves={1: 204, 2: 204}),
+    "drain_aabb": with_drain_row(1, places="sDsAaAsAaAsBbBsBbBsDs"),
+    "drain_dummy_left_missing": with_drain_row(1, places="--sBbBsAaAsAaAsBbBsDs"),
+    "drain_dummy_right_missing": with_drain_row(0, places="sDsAaAsBbBsBbBsAaAs--"),
+    "drain_dummy_untied": with_drain_row(0, places="sDsAaAsBbBsBbBsAaAsUs"),
+    "drain_finger_a_b": with_drain_row(0, places="sDsAaAaBbBsBbBsAaAsDs"),
+    "drain_finger_b_a": with_drain_row(1, places="sDsBbBbAaAsAaAsBbBsDs"),
+    "drain_label_missing": drain_case(unlabelled={"FB"}),
+    "drain_strips_shorted": drain_case(short=True),
+    "drain_gate_short_of_diffusion": with_drain_row(0, places="sDsAaAsBbSsBbBsAaAsDs"),
+    "drain_with_cascode": drain_case(rows=[dict(row) for row in GOOD_DRAIN_ROWS] + [{"places": "aCcCa"}]),
+    "drain_single_crossed": drain_case("nfet", rows=[{"places": "aEaAsBbFb"}, {"places": "bFbBsAaEa"}]),
+    "drain_single_uncrossed": drain_case("nfet", rows=[{"places": "aEaAsBbFb"}, {"places": "aEaAsBbFb"}]),
+}
+
+
 # Resistor array
 def unit_terminals(order):
     """Nets at the bottom and top head of every unit, by its place in the row
@@ -264,6 +409,10 @@ def write_case(name, folder):
     if name in PAIR_CASES or name in FINE_CASES:
         top = layout.create_cell(PAIR_CELL)
         draw_pair(top, PAIR_CASES[FINE_CASES.get(name, name)])
+    elif name in DRAIN_CASES:
+        case = DRAIN_CASES[name]
+        top = layout.create_cell(KINDS[case["kind"]]["cell"])
+        draw_drain_pair(top, case)
     else:
         top = layout.create_cell(ARRAY_CELL)
         draw_array(top, ARRAY_CASES[name])
@@ -286,7 +435,7 @@ def main():
         return 2
     folder = sys.argv[1]
     os.makedirs(folder, exist_ok=True)
-    for name in list(PAIR_CASES) + list(FINE_CASES) + list(ARRAY_CASES):
+    for name in list(PAIR_CASES) + list(FINE_CASES) + list(DRAIN_CASES) + list(ARRAY_CASES):
         print("wrote %s" % write_case(name, folder), flush=True)
     return 0
 

@@ -15,8 +15,12 @@ the sign-off simulates on the extracted layout at every corner.
 | `input_pair` | the core's NMOS input pair, 48 fingers of 5 um / 1 um per device, common centroid, guard ring | drawn; DRC, LVS, extraction and its own rows pass |
 | `input_chopper` | CH1 of one core, four transmission gates of 40 um nfet and 40 um pfet | drawn; DRC, LVS, extraction and its own rows pass |
 | `feedback_array` | R2A, Rg and R2B in 36 units of `res_high_po` in one interdigitated row | drawn; DRC, LVS, extraction and its own rows pass |
-| `core` | CH1, the op-amp as padim sized it (`core_opamp`, written by `padim netlist`), CH2 at the first-stage outputs, the phase inverters and the RRL | schematic only; `core_ac` and `core_dc` meet the locked rows on it (`doc/core_schematic.md`); not drawn yet |
-| `rrl` | the ripple-reduction loop of one core: sense capacitor, demodulator, fully differential integrator with its common-mode loops, correction pair and reset, sized by `padim rrl` | schematic only; its tests run on the amplifier's schematic (`doc/rrl.md`, `doc/rrl_model.md`); not drawn yet |
+| `opamp_p` | the op-amp's pfets: top sources M3A and M3B in common centroid with dummies, cascodes, second-stage load and bias diodes | drawn, 5705.6 um2; DRC, LVS, extraction and the own checks pass (`doc/core_layout.md`) |
+| `opamp_n` | the op-amp's nfets but the input pair: tail, bias, mirror mains M6A and M6B crossed with dummies, cascodes and second stage | drawn, 9738 um2; DRC, LVS, extraction and the own checks pass |
+| `compensation` | Cc of six MiM units and Rz in `res_high_po` | drawn, 5086.6 um2; DRC, LVS and extraction pass |
+| `output_chopper` | CH2 at the first-stage outputs and the inverters that make PH1B and PH2B | drawn, 108.71 um2; DRC, LVS and extraction pass |
+| `rrl` | the ripple-reduction loop of one core: sense capacitor, demodulator, fully differential integrator with its common-mode loops, correction pair and reset, sized by `padim rrl` | drawn, 33380 um2; DRC, LVS and extraction pass; its tests run on the amplifier's schematic (`doc/rrl.md`, `doc/rrl_model.md`) |
+| `core` | CH1, the op-amp as padim sized it (`core_opamp`, written by `padim netlist`, of `input_pair`, `opamp_p`, `opamp_n` and `compensation`), `output_chopper` and the RRL | schematic only; `core_ac` and `core_dc` meet the locked rows on it (`doc/core_schematic.md`); its parts are drawn, the core whole is not |
 | `chopper_ia` | two cores, the feedback array, Cf across each R2 and the bias mirror | schematic only; `ia_loop` and `ia_tran` run on it with the chop clock (`doc/ia_loop.md`, `doc/ia_tran.md`, `doc/dead_time.md`); not drawn yet |
 
 ## The sizing tool
@@ -132,6 +136,8 @@ device or group.
 | `checks/guard_ring.py` | `input_pair` | a gate lies outside every closed p+ tap ring on VSS |
 | `checks/matching.py dummies` | `input_pair` | a row of G1 and G2 fingers does not end at both sides in a dummy finger whose gate is on a labelled net other than G1 and G2 |
 | `checks/matching.py centroid` | `input_pair` | the gate-area centroids of G1 and G2 lie more than 0.05 um apart in x or y, or the gate areas of the two devices in one row differ by more than 0.1 % |
+| `checks/matching.py dummies --by drain` | `opamp_p`, `opamp_n` | the same for the top sources (FA, FB) and the mirror mains (XA, XB), whose fingers are named by the drain strip beside them and counted only on the shared gate (`--gate PB`, `--gate MG`); a finger with gate and both strips on one net is a dummy |
+| `checks/matching.py centroid --by drain` | `opamp_p`, `opamp_n` | the same centroid and area rule for the top sources and the mirror mains |
 | `checks/matching.py interdigitation` | `feedback_array` | a row does not end in a dummy unit at each side, two neighbouring units of one group stand away from the mirror line, or the centroids of R2A, R2B and Rg along the row lie more than 0.05 um apart |
 
 The checks find the devices from the layout's own connectivity. A gate is named by the labels of
@@ -142,7 +148,8 @@ heads on one labelled net is a dummy. The 0.05 um tolerance lies just under the 
 exchanged pair of neighbouring fingers of the input pair makes (2 x 1.29 um / 48 = 0.054 um).
 
 Each check has a planted fault in `signoff/chopper_ia.toml` that `signoff run` applies to a copy:
-`guard_ring_removed`, `pair_without_dummies`, `pair_aabb` and `array_units_swapped`.
+`guard_ring_removed`, `pair_without_dummies`, `pair_aabb`, `array_units_swapped`, and for the
+op-amp's pairs `top_sources_aabb` and `mirror_uncrossed`.
 
 ## Input pair
 
