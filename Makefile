@@ -6,7 +6,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 HOST_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := input_pair input_chopper feedback_array opamp_p opamp_n compensation output_chopper rrl
+CORE_PARTS := input_pair input_chopper opamp_p opamp_n compensation output_chopper rrl
+CELLS := input_pair input_chopper feedback_array opamp_p opamp_n compensation output_chopper rrl core
 
 .PHONY: all setup layout checks run test tables tables-ci passives pelgrom pelgrom-check sizing sizing-check verify-check \
 	netlist netlist-check rtl-check sizing-classab sizing-classab-check verify-classab floors plots clean
@@ -18,6 +19,9 @@ layout: $(CELLS:%=build/gds/%.gds)
 
 LAYOUT_SOURCES := layout/paint.tcl layout/sizes.tcl layout/rows.tcl layout/passives.tcl \
 	sizing/provisional.toml sizing/core_cells.toml sizing/rrl.toml
+
+# The core places its parts from their saved cells in build/mag
+build/gds/core.gds: $(CORE_PARTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
 	mkdir -p build/gds build/mag

@@ -15,6 +15,9 @@ vcm inp 0 {vdd/2}
 xdut inp out out ibias ph1 ph2 pm1 pm2 rrl_en vdd 0 core
 rload out half {rload}
 
+* KLU is five times faster here, with the gmin that keeps it on the true operating point in core_ac
+.options klu gmin=1e-11
+
 .control
 set num_threads=1
 op

@@ -21,6 +21,7 @@ namespace eval rows {
     variable tap_gap 0.60
     variable tap_h 0.45
     variable tap_space 0.40
+    variable tap_every 8.0
     variable trunk_w 0.60
     variable trunk_pitch 1.30
     variable trunk_first 1.20
@@ -29,6 +30,19 @@ namespace eval rows {
     variable channel_gap 0.70
     variable well_over 0.40
     variable endcap 0.13
+}
+
+# One contact from a tap stripe up to metal1
+# The stripe is contacted only where its rail crosses it. A contact row along the whole stripe
+# gave Magic's resistance extraction some ten thousand resistors on the rails of one cell.
+proc rows::tap_contact {tapc x y {mcon 1}} {
+    variable contact
+    set half [expr {$contact / 2.0}]
+    rect $tapc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect locali [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
+    if {$mcon} {
+        rect viali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
 }
 
 # Fingers of one device, source strips outermost where the count is even
@@ -97,7 +111,8 @@ proc rows::island_length {island} {
 
 # Rows: a list of {kind islands} from the bottom, kind n or p
 # Options: ports (nets with a trunk and a port label, in index order), labels (inner nets to label
-# on a track), order (trunk order from the left, ports and then the rest by default)
+# on a track), order (trunk order from the left, ports and then the rest by default), edge (top or
+# bottom, where the ports' trunks end and are labelled)
 proc rows::build {cell rows args} {
     variable sd
     variable contact
@@ -113,6 +128,7 @@ proc rows::build {cell rows args} {
     variable tap_gap
     variable tap_h
     variable tap_space
+    variable tap_every
     variable trunk_w
     variable trunk_pitch
     variable trunk_first
@@ -122,7 +138,8 @@ proc rows::build {cell rows args} {
     variable well_over
     variable endcap
 
-    set options [dict merge [dict create ports {} labels {} order {} rails {n VSS p VDD}] $args]
+    set options [dict merge [dict create ports {} labels {} order {} rails {n VSS p VDD} edge top] $args]
+    set trunk_ys [dict create]
     set ports [dict get $options ports]
     set rails [dict get $options rails]
 
@@ -275,12 +292,11 @@ proc rows::build {cell rows args} {
         set stripe_bottom [expr {$stripe_top - $tap_h}]
         set stripe_mid [expr {($stripe_top + $stripe_bottom) / 2.0}]
         rect $tap 0 $stripe_bottom $row_right $stripe_top
-        rect locali 0 $stripe_bottom $row_right $stripe_top
-        rect $tapc 0.12 [expr {$stripe_mid - $half}] [expr {$row_right - 0.12}] [expr {$stripe_mid + $half}]
         set rail [dict get $rails $kind]
         set centre [on_grid [expr {$tap_w / 2.0}]]
         set ty [dict get $track_y $strip_channel $rail]
-        rect viali [expr {$centre - $half}] [expr {$stripe_mid - $half}] [expr {$centre + $half}] [expr {$stripe_mid + $half}]
+        tap_contact $tapc $centre $stripe_mid
+        set contacted [list $centre]
         rect metal1 [expr {$centre - $strip_m1 / 2.0}] [expr {$ty - $via / 2.0 - 0.1}] [expr {$centre + $strip_m1 / 2.0}] [expr {$stripe_mid + $half + 0.06}]
         rect via1 [expr {$centre - $via / 2.0}] [expr {$ty - $via / 2.0}] [expr {$centre + $via / 2.0}] [expr {$ty + $via / 2.0}]
 
@@ -322,8 +338,24 @@ proc rows::build {cell rows args} {
                 rect metal1 [expr {$centre - $strip_m1 / 2.0}] [expr {$ty - $via / 2.0 - 0.1}] [expr {$centre + $strip_m1 / 2.0}] [expr {$y1 - 0.09}]
                 rect via1 [expr {$centre - $via / 2.0}] [expr {$ty - $via / 2.0}] [expr {$centre + $via / 2.0}] [expr {$ty + $via / 2.0}]
                 if {$net eq $rail} {
-                    rect viali [expr {$centre - $half}] [expr {$stripe_mid - $half}] [expr {$centre + $half}] [expr {$stripe_mid + $half}]
+                    tap_contact $tapc $centre $stripe_mid
+                    lappend contacted $centre
                 }
+            }
+        }
+
+        # Contact the stripe at least every tap_every um, so that every diffusion lies within
+        # the 15 um of the latch-up rules from a contacted tap
+        for {set x [expr {$tap_w / 2.0 + $tap_every}]} {$x < $row_right - 0.3} {set x [expr {$x + $tap_every}]} {
+            set near 0
+            foreach done $contacted {
+                if {abs($done - $x) < $tap_every / 2.0} {
+                    set near 1
+                }
+            }
+            if {!$near} {
+                tap_contact $tapc [on_grid $x] $stripe_mid 0
+                lappend contacted $x
             }
         }
         incr row_index
@@ -366,23 +398,47 @@ proc rows::build {cell rows args} {
                 set tx [dict get $trunk_x $net]
                 set xb [expr {$tx + $trunk_w / 2.0}]
                 rect via2 [expr {$tx - $via2 / 2.0}] [expr {$ty - $via2 / 2.0}] [expr {$tx + $via2 / 2.0}] [expr {$ty + $via2 / 2.0}]
+                dict lappend trunk_ys $net $ty
             }
             rect metal2 $xa [expr {$ty - $track_h / 2.0}] $xb [expr {$ty + $track_h / 2.0}]
         }
     }
 
-    # Trunks over the cell's height
+    # Trunks over their tracks, a port's on to the edge where the cell is joined
+    # Every um of trunk loads its net, so none runs past its last track.
+    set edge [dict get $options edge]
+    if {$edge ni {top bottom}} {
+        error "rows: the edge of the ports is top or bottom, not $edge"
+    }
     set trunks [dict create]
     dict for {net tx} $trunk_x {
-        rect metal3 [expr {$tx - $trunk_w / 2.0}] 0 [expr {$tx + $trunk_w / 2.0}] $height
-        dict set trunks $net [list [expr {$tx - $trunk_w / 2.0}] [expr {$tx + $trunk_w / 2.0}]]
+        set ys [expr {[dict exists $trunk_ys $net] ? [dict get $trunk_ys $net] : {}}]
+        set low [expr {[llength $ys] ? [tcl::mathfunc::min {*}$ys] - 0.5 : $height}]
+        set high [expr {[llength $ys] ? [tcl::mathfunc::max {*}$ys] + 0.5 : 0.0}]
+        if {$net in $ports} {
+            if {$edge eq "top"} {
+                set low [expr {min($low, $height - 1.0)}]
+                set high $height
+            } else {
+                set low 0.0
+                set high [expr {max($high, 1.0)}]
+            }
+        }
+        set xa [expr {$tx - $trunk_w / 2.0}]
+        set xb [expr {$tx + $trunk_w / 2.0}]
+        rect metal3 $xa $low $xb $high
+        dict set trunks $net [list $xa $xb $low $high]
     }
 
-    # Ports at the top of their trunks, inner labels on a track
+    # Ports at the joined end of their trunks, inner labels on a track
     set index 1
     foreach net $ports {
         lassign [dict get $trunks $net] xa xb
-        port_label $net metal3 $index $xa [expr {$height - 0.6}] $xb $height
+        if {$edge eq "top"} {
+            port_label $net metal3 $index $xa [expr {$height - 0.6}] $xb $height
+        } else {
+            port_label $net metal3 $index $xa 0 $xb 0.6
+        }
         incr index
     }
     foreach net [dict get $options labels] {

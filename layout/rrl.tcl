@@ -110,7 +110,7 @@ lappend rows [list p [list \
     [rows::island 2 1 [rows::fingers ENB RRL_EN VDD 1]]]]
 
 set ports {OUT FA FB IBIAS PH1 PH1B PH2 PH2B RRL_EN VDD VSS}
-set geometry [rows::build rrl $rows ports $ports order [concat $ports {S IP IN ON OP}]]
+set geometry [rows::build rrl $rows ports $ports order [concat $ports {S IP IN ON OP}] edge bottom]
 set trunks [dict get $geometry trunks]
 
 # Capacitors in a column right of the trunks, bottom plate and then top plate of each
@@ -155,13 +155,16 @@ foreach {name side top_net bottom_net} $caps {
     set y [expr {$y0 + $side + 0.14 + $cap_gap}]
 }
 
-# Trunks up to the highest strap of their net
-set height [dict get $geometry height]
+# Trunks on to the straps of their net
 dict for {net mids} $reach {
-    set highest [tcl::mathfunc::max {*}$mids]
-    if {$highest + 0.8 > $height} {
-        lassign [dict get $trunks $net] ta tb
-        rect metal3 $ta $height $tb [expr {$highest + 0.8}]
+    lassign [dict get $trunks $net] ta tb low high
+    set highest [expr {[tcl::mathfunc::max {*}$mids] + 0.8}]
+    set lowest [expr {[tcl::mathfunc::min {*}$mids] - 0.8}]
+    if {$highest > $high} {
+        rect metal3 $ta $high $tb $highest
+    }
+    if {$lowest < $low} {
+        rect metal3 $ta $lowest $tb $low
     }
 }
 

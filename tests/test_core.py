@@ -138,10 +138,12 @@ def test_core_ac_against_loop_figures(tmp_path, cload):
     deck = bench_deck(AC_BENCH, CELLS, extra=[f".param cload={cload}"])
     deck = deck.replace(".param cload=3p rload=500k", ".param rload=500k")
     raw = tmp_path / "loop.raw"
-    deck = deck.replace("meas ac dc_gain_db", f"write {raw} v(out) v(inn)\nmeas ac dc_gain_db", 1)
+    step = "let loop_deg = 180 / pi * cph(loop)"
+    assert deck.count(step) == 1
+    deck = deck.replace(step, f"{step}\nwrite {raw} loop")
     printed = run_deck(deck, "core_ac")
-    frequency, traces = verify.read_trace(raw, ["v(out)", "v(inn)"])
-    figures = verify.loop_figures(frequency, -traces["v(out)"] / traces["v(inn)"])
+    frequency, traces = verify.read_trace(raw, ["loop"])
+    figures = verify.loop_figures(frequency, traces["loop"])
     gain_db = 20 * math.log10(figures["dc_gain"])
     print(f"  {cload}: DC gain {printed['dc_gain_db'][0]:.3f} dB printed, {gain_db:.3f} dB read again; phase margin "
           f"{printed['pm_deg'][0]:.3f} and {figures['pm_deg']:.3f} deg; gain margin {printed['gm_db'][0]:.3f} and "

@@ -66,10 +66,15 @@ def read_mode(folder, mode):
 def core_ac_gain(load_ohm=None):
     """DC loop gain of core_ac (V/V), with rload at load_ohm or with no rload at all"""
     deck = bench_deck(CORE_AC, CORE_CELLS)
+
+    # Solve at the default gmin, as ia_loop does, since core_ac's 1e-11 lowers the gain slightly
+    options = ".options klu gmin=1e-11"
+    assert deck.count(options) == 1
+    deck = deck.replace(options, "")
     if load_ohm is None:
-        for line in ("rload out half {rload}", "rload2 out2 half {rload}"):
-            assert deck.count(line) == 1, line
-            deck = deck.replace(line, "")
+        line = "rload out half {rload}"
+        assert deck.count(line) == 1, line
+        deck = deck.replace(line, "")
     else:
         line = ".param cload=3p rload=500k"
         assert deck.count(line) == 1
