@@ -61,9 +61,11 @@ xdut cellinp cellinn celloutp celloutn cellbias ph1 ph2 pm1 pm2 rrl_en vdd 0 cho
 ccellp celloutp 0 {cload}
 ccelln celloutn 0 {cload}
 
+* KLU and this gmin as in core_ac, which the extracted cores need to run in time
+.options klu gmin=1e-11
+
 .control
 set num_threads=1
-op
 
 * Both modes, both cores
 set phase = 0

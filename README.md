@@ -20,7 +20,7 @@ the sign-off simulates on the extracted layout at every corner.
 | `compensation` | Cc of six MiM units and Rz in `res_high_po` | drawn, 5086.6 um2; DRC, LVS and extraction pass |
 | `output_chopper` | CH2 at the first-stage outputs and the inverters that make PH1B and PH2B | drawn, 108.71 um2; DRC, LVS and extraction pass |
 | `rrl` | the ripple-reduction loop of one core: sense capacitor, demodulator, fully differential integrator with its common-mode loops, correction pair and reset, sized by `padim rrl` | drawn, 33380 um2; DRC, LVS and extraction pass; its tests run on the amplifier's schematic (`doc/rrl.md`, `doc/rrl_model.md`) |
-| `core` | CH1, the op-amp as padim sized it (`core_opamp`, written by `padim netlist`, of `input_pair`, `opamp_p`, `opamp_n` and `compensation`), `output_chopper` and the RRL | schematic only; `core_ac` and `core_dc` meet the locked rows on it (`doc/core_schematic.md`); its parts are drawn, the core whole is not |
+| `core` | CH1, the op-amp as padim sized it (`core_opamp`, written by `padim netlist`, of `input_pair`, `opamp_p`, `opamp_n` and `compensation`), `output_chopper` and the RRL | drawn from its parts, 106920 um2; DRC, LVS and extraction pass; after extraction the gain, offset and gain margin rows are met, the phase margin with 3 pF is not at ff_hot (`doc/core_layout.md`, `doc/core_schematic.md`) |
 | `chopper_ia` | two cores, the feedback array, Cf across each R2 and the bias mirror | schematic only; `ia_loop` and `ia_tran` run on it with the chop clock (`doc/ia_loop.md`, `doc/ia_tran.md`, `doc/dead_time.md`); not drawn yet |
 
 ## The sizing tool

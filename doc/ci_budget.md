@@ -109,6 +109,23 @@ twice instead of running it three times. A fresh clone of main at 5982a3b, run t
 The project's own steps stay over their 12 minutes, mostly because of the RRL's tests, which the
 issue asks for at every corner; `unbuilt:budget:own_steps` holds that in `signoff/pending`.
 
+## With the core laid out
+
+Once the core has a layout, signoff simulates `core_ac` (94 runs), `core_dc` (47 runs) and
+`ia_loop` (7 runs, which instantiates `core` and so takes its extraction) on the extracted core,
+about 7100 resistors and 413 transistors for each core. Measured one run at a time on this machine
+(2026-12-21), with `.options klu gmin=1e-11` in the three benches:
+
+| Bench | One run before | One run now |
+|---|---|---|
+| `core_ac` | 101 s (two cores, the replica bench, ngspice's own solver) | 7.8 s (one core, Tian's method, KLU) |
+| `core_dc` | 9.7 s | 2.0 s |
+| `ia_loop` | more than 14 min (four cores of the bench extracted, ngspice's own solver) | 220 s with three operating points; two now |
+
+Each operating point of `ia_loop` needs gmin stepping on the extracted cores (about 2700 Newton
+iterations), which sets its cost. The step times of a whole CI run on two cores are in the closing
+note of the change that laid the core out.
+
 ## What changed
 
 Every deck that padim and the tests write now loads the kit's corner as the section's own `.param`

@@ -3,7 +3,7 @@
 The core is drawn from its parts, each a cell with its own schematic, so that the layout's hierarchy
 follows `netlist/core.spice`. `input_pair` and `input_chopper` were drawn first (see the README).
 This page covers the op-amp's other devices, the compensation, the output chopper with the phase
-inverters, and the RRL. The next step assembles them into the core.
+inverters, the RRL, and the core that `layout/core.tcl` assembles from them.
 
 | Cell | Schematic | Generator | Sizes from |
 |---|---|---|---|
@@ -120,3 +120,98 @@ resistance.
 
 The RRL is the largest part. Its five capacitors take 6290 um2 of capm, and its short rows leave
 room at their right.
+
+## The core
+
+`layout/core.tcl` places the parts from their saved cells in `build/mag` and routes them through
+one horizontal channel. The bottom row hangs from the channel: `opamp_n`, the output chopper with
+its pins carried out to metal3 columns on both sides, and `opamp_p` mirrored, so that the trunks of
+both op-amp cells face the output chopper between them. The top row stands on the channel: the
+compensation mirrored, with its pins just left of the trunks of `opamp_n`, the input stage, and
+the RRL mirrored. The input stage is CH1 centred under the input pair, over the trunks of FA and
+FB in `opamp_p`. CH1's outputs reach the pair's gates on mirror images of one wire, OUT1 to the
+G2 bus on the left and OUT2 to the G1 bus on the right, and no clock line runs over the pair or
+over the RRL's integrator.
+
+Every pin reaches the channel on a metal3 stub, and every net has one metal4 track there. A stub
+that comes down from the top row over another net's stub from the bottom row puts its track above
+that net's, so the two never meet; the generator orders the tracks by these constraints and
+otherwise keeps the op-amp's nets low, the clocks high, and IBIAS and VSS between FA, FB and OUT.
+The ports are labelled at the left ends of their tracks.
+
+| Port | Description |
+|---|---|
+| INP, INN | inputs, to CH1 |
+| OUT | output of the second stage |
+| IBIAS | 1 uA reference current |
+| PH1, PH2 | non-overlapping phases of CH1 and the RRL's demodulator |
+| PM1, PM2 | overlapping phases of CH2 |
+| RRL_EN | high runs the RRL, low resets it |
+| VDD, VSS | supply and ground |
+
+The core is 372.2 um by 287.3 um, 106920 um2 by signoff. It passes the kit's DRC in KLayout and
+Magic, netgen LVS with pins and device sizes against `netlist/core.spice`, and extraction with wire
+resistance (`signoff run signoff/chopper_ia.toml --only drc,lvs,pex`, 2026-12-21).
+
+### Extraction for simulation
+
+The row cells first contacted their tap stripes along their whole length. Magic's resistance
+extraction then gave 19066 resistors in the core, 16163 of them on VSS and VDD, and one `core_ac`
+run of the old two-core bench took about 110 s. Contacting the stripes only where a rail crosses
+them, and at least every 8 um for the latch-up rules, brought the core to 7128 resistors. The
+core benches now use `.options klu gmin=1e-11`. At the default gmin, KLU once settled on a false
+operating point of the two-core bench (INN at 0 V while OUT sat at 0.52 V across the 1 GH feedback
+inductor), and the bench now voids a run whose OUT and INN differ by more than 1 mV. `core_ac`
+measures the loop gain of one core by Tian's method (one voltage and one current injection at the
+same operating point) instead of through a replica core. On the schematic it agrees with the
+replica bench within 0.11 degree of phase margin and 0.04 dB of gain margin at every corner and
+load, and its DC gain reads 0.5 to 0.8 dB lower at gmin 1e-10 (about 0.07 dB at 1e-11). One
+extracted run takes 7.8 s against 101 s, and one `core_dc` run 2.0 s against 9.7 s.
+
+`ia_loop` instantiates `core` directly, so it runs on the extracted cores too. Each of its
+operating points needs gmin stepping there, about 2700 Newton iterations, and one run took 220 s
+at tt with the three operating points that it then solved. It now uses the same solver options
+and drops the operating point that nothing read, which leaves the two of its AC sweeps.
+
+### Rows after extraction
+
+The figures are from `signoff sim signoff/chopper_ia.toml core_ac --samples 0` and `core_dc` on the
+extracted core of this layout (2026-12-21), with `cload` 3 pF. The schematic column is the same
+bench with `--schematic`, run at gmin 1e-10, which moved it by at most 0.15 degree. padim's
+prediction is of the op-amp alone (`doc/core_verify.md`), without CH2 and the RRL.
+
+| Corner | Phase margin, padim | Phase margin, schematic | Phase margin, extracted | Gain margin, extracted |
+|---|---|---|---|---|
+| tt | 76.4 | 70.7 | 59.4 | 15.9 dB |
+| ss_cold | 93.2 | 77.5 | 63.8 | 11.2 dB |
+| ss_hot | 79.6 | 74.2 | 64.0 | 17.2 dB |
+| ff_cold | 69.8 | 63.9 | 52.4 | 14.5 dB |
+| ff_hot | 57.3 | 52.5 | 42.7 | 10.4 dB |
+| sf_cold | 80.9 | 73.7 | 60.4 | 13.9 dB |
+| fs_cold | 84.6 | 78.0 | 65.7 | 13.9 dB |
+
+The DC gain is at least 100.2 dB (ff_hot) against 64 dB, and the offset of `core_dc` lies between
+2.1 and 7.0 uV at every corner, against 3 mV. With 0.5 pF the phase margin is at least 53.9
+degrees and the gain margin at least 10.8 dB. Over 40 mismatch samples at tt the worst phase
+margin with 3 pF was 50.9 degrees.
+
+Extraction takes about 10 degrees off the phase margin with 3 pF at every corner. At ff_hot,
+removing the extracted wiring capacitance of one group of nets at a time gave back 5.3 degrees for
+FA and FB, 2.3 for A and B, 1.4 for XA and XB, 1.4 for MG and 1.2 for GP and GN, and removing every
+wiring capacitor gave back 8.3 degrees. The drain junctions, which the schematic leaves at zero
+area, take another 1.3 degrees. FA carries 177 fF of wiring, most of it inside the input pair (to
+TAIL, FB and GN) and `opamp_p` (to VDD). Cc comes out about 4 % high, because Magic adds the metal4
+over the bottom plate inside each capm (413 fF). Three floorplans gave 39.9, 42.7 and 42.9 degrees
+at ff_hot with 3 pF (the third, with thinner tracks in the input pair, is not kept, because it
+gained 0.2 degree for a change to a finished cell), so the locked 52 degrees there stands in
+`signoff/pending` as unmet. It needs
+a sizing that holds the junction and wiring capacitance of the folding nodes and the first-stage
+outputs, which padim's model leaves out.
+
+### Planted fault
+
+`tests/faults/input_w_cut.patch` cuts the W of M1A by 29 % (34 of 48 fingers) in
+`layout/input_pair.tcl` and `netlist/input_pair.spice` alike: 7 drain strips of device 1 go to
+TAIL, and the schematic moves the same 14 fingers to a device with drain and source on TAIL. On the
+extracted core, `core_dc` then gives 10.6 to 16.4 mV of offset at the seven corners, and the
+`[[fault]]` entry `input_w_cut` requires `spec:core_offset` to fail.
