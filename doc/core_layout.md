@@ -25,11 +25,14 @@ row holds islands of fingers on one diffusion. Every gate is contacted above its
 every source and drain strip below it. Each climbs on metal1 to a metal2 track of its net, in the
 gate channel above the row or in the strip channel below it. A net that uses more than one channel,
 and every port, has a metal3 trunk at the right edge of the cell, and each of its tracks ends on
-that trunk with a via2. Ports are labelled at the top of their trunks.
+that trunk with a via2. A trunk runs only over its own tracks, and a port's trunk on to the edge
+where the core joins the cell: the top for `opamp_p` and `opamp_n`, the bottom for `rrl`. Ports
+are labelled at that end of their trunks.
 
 A p+ tap stripe runs under every nfet row and an n+ tap stripe under every pfet row. Each stripe is
-joined to the row's rail at the left end and wherever a source strip on that rail crosses it, so
-that no diffusion lies more than 15 um from a tap. One n-well covers each run of pfet rows.
+joined to the row's rail at the left end and wherever a source strip on that rail crosses it, and
+contacted to li1 at least every 8 um, so that no diffusion lies more than 15 um from a contacted
+tap. One n-well covers each run of pfet rows.
 
 Fingers that share a strip are drawn on one island. A strip between two fingers in series (the
 RRL's load stacks) has no contact. A dummy finger is tied to the strip beside it, gate and both
