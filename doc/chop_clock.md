@@ -1,21 +1,32 @@
 # Chop clock
 
 The chop clock makes the four phases that chop both cores of the amplifier. PH1 and PH2 drive the
-input chopper CH1 and the RRL's demodulator and never overlap, so CH1 never shorts its inputs and
-the demodulator never joins the integrator's inputs. PM1 and PM2 drive the output chopper CH2 and
-overlap at every change (make before break), so the bias current that CH2 routes always has a path. PM1 is high whenever PH1 is high, and PM2 whenever PH2
-is high. The complements of the phases are made by inverters inside the core, not by the clock.
+input chopper CH1 and the RRL's demodulator, and PM1 and PM2 drive the output chopper CH2. While the
+clock runs out of reset, PH1 and PH2 never overlap, so CH1 never shorts its inputs and the
+demodulator never joins the integrator's inputs, and PM1 and PM2 overlap at every change (make
+before break), so the bias current that CH2 routes always has a path. PM1 is high whenever PH1 is
+high, and PM2 whenever PH2 is high. A reset during phase 1 gives neither the dead time nor the
+overlap (the `reset` row below). The complements of the phases are made by inverters inside the
+core, not by the clock.
 
 The clock is written twice. `rtl/chop_clock.v` is the Verilog RTL, which Icarus runs in its own
 testbench. `benches/chop_clock.inc` is the same logic as XSPICE digital models, which every
 chopped testbench includes. A test compares the two edge by edge.
 
+The RTL is run in simulation only. It is not synthesized or timed in this project, and the supply
+and the cell library of its logic are not chosen. Mapped by yosys into the kit's high-density cells
+(`sky130_fd_sc_hd`) and timed by OpenSTA against the 5 ns period, in a run outside the project's
+flow, it met the period with the typical 1.8 V library and missed it with the slow libraries at
+1.6 V and 100 C and at 1.28 V and -40 C, the library nearest the amplifier's 1.2 V supply. A 200 MHz
+master clock, and with it the 20 ns dead time and the 10 ns overlap of the defaults, is therefore
+not available from the 1.2 V supply at the slow corners.
+
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| `clk` | input | master clock, 200 MHz (5 ns) for the default `DIVIDE` at 50 kHz |
-| `reset` | input | synchronous and active high, holds the phases in phase 2 |
+| `clk` | input | master clock, 200 MHz (5 ns) for the default `DIVIDE` at 50 kHz; the logic is not shown to run at it on the chip (above) |
+| `reset` | input | synchronous and active high, holds the phases in phase 2. A reset asserted during phase 1 changes to phase 2 on one master edge, with no dead time and no overlap |
 | `ph1` | output | CH1 passes IN1 to OUT1 and IN2 to OUT2, and the demodulator joins S to IP, while high |
 | `ph2` | output | CH1 swaps the inputs, and the demodulator joins S to IN, while high |
 | `pm1` | output | CH2 in phase 1 while high |

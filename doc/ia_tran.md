@@ -13,6 +13,11 @@ ripple-reduction loops settle within 11 chop periods (`doc/rrl.md`), well inside
 | 700 to 1100 | +vd (2 mV) | the +vd level of `gain` |
 | 1100 to 1500 | -vd | `gain`, the output step over the measured input step |
 
+`supply_ua` is the current that the amplifier draws from VDD, with the 1 uA reference into IBIAS
+and the inverters inside the cores that make PH1B and PH2B. The chop clock's logic is not in this
+figure: its XSPICE gates draw no current, and its DAC bridges drive the phase lines as ideal
+sources, not from VDD.
+
 Every figure is an average over whole chop periods (40 us, two periods at 50 kHz). The transient
 holds a step limit of 100 ns. With the RRL in, 50 ns took 44 s a run on one core against 31 s, and
 moved no figure of tt or of one mismatch sample by more than 0.004 uV of offset, 0.3 % of ripple or
