@@ -5,9 +5,8 @@ input chopper CH1 and the RRL's demodulator, and PM1 and PM2 drive the output ch
 clock runs out of reset, PH1 and PH2 never overlap, so CH1 never shorts its inputs and the
 demodulator never joins the integrator's inputs, and PM1 and PM2 overlap at every change (make
 before break), so the bias current that CH2 routes always has a path. PM1 is high whenever PH1 is
-high, and PM2 whenever PH2 is high. A reset during phase 1 gives neither the dead time nor the
-overlap (the `reset` row below). The complements of the phases are made by inverters inside the
-core, not by the clock.
+high, and PM2 whenever PH2 is high. The `reset` row says what a reset during a run does. The
+complements of the phases are made by inverters inside the core, not by the clock.
 
 The clock is written twice. `rtl/chop_clock.v` is the Verilog RTL, which Icarus runs in its own
 testbench. `benches/chop_clock.inc` is the same logic as XSPICE digital models, which every
