@@ -4,6 +4,11 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 HOST_PYTHON ?= python3
+
+# Run numpy's x86-64-v3 code and OpenBLAS's Haswell kernels on every machine, because their
+# AVX-512 code can change the last bits of a result and the rebuilt sizing files keep every digit
+export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
+export OPENBLAS_CORETYPE := Haswell
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORE_PARTS := input_pair input_chopper opamp_p opamp_n compensation output_chopper rrl

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from helpers import refused
+from helpers import core_first_cut_spec, refused
 from ngspice import ROOT
 from padim import kit, mismatch, passives, size
 from padim import spec as specs
@@ -21,7 +21,7 @@ from padim.sweep import table_name
 from padim.table import STORED, TableCache, TableError, open_table
 from padim.topology import folded_cascode as model
 
-SPEC = ROOT / "specs" / "core.toml"
+SPEC = core_first_cut_spec()
 SIZING = ROOT / "sizing" / "core.toml"
 PELGROM = ROOT / "sizing" / "pelgrom.toml"
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"

@@ -53,11 +53,13 @@ padim also measures the mismatch coefficients of both devices from pair Monte Ca
 
 The method, the coefficients and their check against forced-current pairs are in `doc/pelgrom.md`.
 
-The core op-amp is sized against `specs/core.toml`, which holds its rows at 1.2 V and the first
-cut's gm/ID and L of each group. From the first cut, scipy searches for the least supply current
-that meets every row at all seven corners:
+The core op-amp is sized against `specs/core.toml`, which holds its rows at 1.2 V and its sizes as
+drawn. padim found them with scipy, searching from a first cut of gm/ID and L for the least supply
+current that meets every row at all seven corners. That search does not end at the same point on
+every machine, so for the core it is off, and `padim size` evaluates the drawn sizes (`doc/core_sizing.md`,
+"Drawn sizes and the search"):
 
-    padim size specs/core.toml           # writes sizing/core.toml and prints the search and every corner
+    padim size specs/core.toml           # writes sizing/core.toml and prints every corner
 
 The model solves the node voltages at each of the seven corners with W fixed, and predicts gain,
 phase margin and gain margin (from the node equations of the whole op-amp), GBW, offset sigma,

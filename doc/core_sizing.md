@@ -5,11 +5,46 @@ lookup tables at every corner and writes its sizes and predictions to `sizing/co
 
     padim size specs/core.toml      # or `make sizing`; prints the search and one table a corner
 
-`specs/core.toml` holds the rows that one core must meet at 1.2 V and the first cut's starting
-point. `padim size` makes the first cut, lets scipy search from it for the least supply current
-that meets the rows at all seven corners, rounds the result to whole fingers and writes it. CI
-runs `make sizing-check`, which regenerates the sizing into `build/sizing/` and compares it with
-the committed file.
+`specs/core.toml` holds the rows that one core must meet at 1.2 V and the core's sizes as drawn.
+`padim size` can make a first cut from gm/ID, let scipy search from it for the least supply current
+that meets the rows at all seven corners, round the result to whole fingers and write it. For the
+core the search is off (`[search] iterations = 0`): `[start]` gives every group's fingers as drawn,
+and `padim size` evaluates them at every corner and writes the same file. CI runs `make
+sizing-check`, which regenerates the sizing into `build/sizing/` and compares it with the committed
+file.
+
+## Drawn sizes and the search
+
+The drawn sizes are the end point of the search of 2026-12-20, which made 60 iterations from the
+first cut below and wrote `sizing/core.toml` until 2026-12-21. That search does
+not end at the same point on every machine. On an AMD EPYC whose numpy finds no AVX-512 (the
+session machine of 2026-12-21), the same search from the same first cut and tables ended at another
+core: Cc 8.32 pF against 9.56, 11 fingers for each top source against 12, PMOS cascodes of
+2.9 um against 2.03 um, 36 tail fingers against 40, and a second stage of 4 against 3. After the
+rounding it missed noise (34.2 nV/rtHz at ss_hot in the model) and the phase margin with 3 pF
+(57.0 degrees at ff_hot) by more than the drawn core does, and `layout/opamp_p.tcl` cannot draw 11
+top fingers, which must fill ABBA rows of two-finger units. With the limit raised to 300 iterations
+the search converged there (69 iterations, status 0) at yet another core, with three fingers in
+each mirror main, which `layout/opamp_n.tcl` does not draw either. The project's CI run of b88676e,
+on a machine of its own, also failed `make sizing-check` and `make rrl-check`. The search stops
+on a path that it takes many turns on (its supply current moved between 9.8 and 17.7 uA from one
+iteration to the next in the run on the EPYC), so a difference in the last bits of a lookup sends
+it elsewhere; rounding what SLSQP sees to eight digits did not prevent that.
+
+So the drawn sizes stand in `specs/core.toml` as they are, and the search of the core is off. The
+branch currents there are the searched ones to five digits, Cc and `rz_gm` only land on the drawn
+plates (6 of 28.08 um) and body (40.71 um), and the rebuild gives the committed file's devices,
+passives and predictions to every digit; only its `[search]` table changed (no iterations, and the
+shortfalls of the drawn sizes before the rounding step). The search stays in padim and in its
+tests, and the class-AB op-amp is still sized by it. A search that ends at one point on every
+machine, and whose rounding keeps to the finger steps that the generators draw, is not built; it
+stays open in `signoff/pending` (`padim:size:reproducible`).
+
+The Makefile runs every command with numpy's x86-64-v3 code (`NPY_DISABLE_CPU_FEATURES`) and
+OpenBLAS's Haswell kernels (`OPENBLAS_CORETYPE`), so that a machine with AVX-512 takes the same code
+for exp, log and the like as one without. That these settings make the two kinds give the same
+last bits is not shown: no machine with AVX-512 was at hand in this session. On the EPYC, the
+search with them gave the same file as without them.
 
 ## Circuit
 
@@ -95,6 +130,10 @@ both on a 0.01 um grid; their values at tt are then taken back from the drawn de
 | Bias branches | 0.4 uA each | VBN diode 1 um / 8 um, VBP diode 1 um / 8 um |
 | Compensation | | Cc 8.00 pF as 5 plates of 28.13 um, Rz 24.2 kOhm as 50.27 um of body |
 
+This first cut was the `[start]` of `specs/core.toml` until 2026-12-21, with gm/ID 22 (tail), 10
+(top sources), 16 (PMOS cascodes), 24 (NMOS cascodes), 16 (mirror mains), 4 (VBN diode) and 6 (VBP
+diode), Cc 8 pF and Rz 1.5 / gm7.
+
 ## Search
 
 `padim size` minimises the supply current at the sizing corner with scipy's SLSQP
@@ -122,8 +161,8 @@ stepped into designs without a bias at tt, where every gradient is zero, and end
 Variables are searched as logarithms; gradients are forward differences of 0.1 %, their columns
 shared among worker processes, each point's node voltages started from those of the point the
 differences start at. Every number that SLSQP sees is rounded to eight significant digits, and
-numpy's linear algebra runs on one thread, so two runs, with any number of workers, give the same
-sizing.
+numpy's linear algebra runs on one thread, so two runs on one machine, with any number of workers,
+give the same sizing; two machines need not (see "Drawn sizes and the search").
 
 A row that the first cut meets is a hard constraint at every corner. A row that it misses (here the
 noise at ss_hot and the gain margin with 0.5 pF at fs_cold) gets an elastic slack, one for all
@@ -145,9 +184,10 @@ or loses a finger, the move that leaves the least shortfall first, until no such
 
 ## Predictions
 
-From `padim size specs/core.toml` on 2026-12-20 with the tables and the passives file of
-`make tables-ci` (the run that wrote the committed `sizing/core.toml`): 60 iterations, the search's
-limit, with 1216 evaluations of all seven corners, scipy status 9. Every row is met at every
+From the search of 2026-12-20 with the tables and the passives file of `make tables-ci`: 60
+iterations, the search's limit, with 1216 evaluations of all seven corners, scipy status 9. `padim
+size specs/core.toml` with the drawn sizes and the search off (2026-12-21, the run that wrote the
+committed `sizing/core.toml`) gives the same predictions to every digit. Every row is met at every
 corner except the thermal noise at the two hot corners, the phase margin with 3 pF at ff_hot and
 the gain margin with 0.5 pF at ss_cold.
 
@@ -240,7 +280,8 @@ against the search's 60; the locked row is 52) miss their rows, not their predic
 ## Time
 
 One evaluation of the model at seven corners takes about 0.1 s once the tables are open; opening
-the 28 tables takes about 12 s. The search of the committed sizing made 60 SLSQP iterations and
-1216 evaluations of all seven corners, and `padim size` took 128 s on two cores
-(`taskset -c 0,1 padim size specs/core.toml`, 2026-12-20, with other runs on other cores). The
-time of each CI step is in the page "CI budget" of this folder.
+the 28 tables takes about 12 s. The search of the drawn sizes made 60 SLSQP iterations and 1216
+evaluations of all seven corners, and `padim size` took 128 s on two cores (`taskset -c 0,1 padim
+size specs/core.toml`, 2026-12-20, with other runs on other cores). With the search off, `padim
+size specs/core.toml` took 16 s on the EPYC (2026-12-21). The time of each CI step is in the page
+"CI budget" of this folder.
