@@ -3,7 +3,7 @@
 The core of the chopper amplifier is a two-stage folded-cascode op-amp. padim models it from the
 lookup tables at every corner and writes its sizes and predictions to `sizing/core.toml`:
 
-    padim size specs/core.toml      # or `make sizing`; prints the search and one table a corner
+    padim size specs/core.toml      # or `make sizing`; prints one table a corner
 
 `specs/core.toml` holds the rows that one core must meet at 1.2 V and the core's sizes as drawn.
 `padim size` can make a first cut from gm/ID, let scipy search from it for the least supply current
@@ -130,9 +130,8 @@ both on a 0.01 um grid; their values at tt are then taken back from the drawn de
 | Bias branches | 0.4 uA each | VBN diode 1 um / 8 um, VBP diode 1 um / 8 um |
 | Compensation | | Cc 8.00 pF as 5 plates of 28.13 um, Rz 24.2 kOhm as 50.27 um of body |
 
-This first cut was the `[start]` of `specs/core.toml` until 2026-12-21, with gm/ID 22 (tail), 10
-(top sources), 16 (PMOS cascodes), 24 (NMOS cascodes), 16 (mirror mains), 4 (VBN diode) and 6 (VBP
-diode), Cc 8 pF and Rz 1.5 / gm7.
+This first cut was the `[start]` of `specs/core.toml` until 2026-12-21. It now stands in
+`tests/cases/core_first_cut.toml`, from which the tests of the first cut and the search run.
 
 ## Search
 
